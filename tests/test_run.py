@@ -1,0 +1,32 @@
+import pytest
+
+from bomret.run import BenchError, environment, printed
+
+LOG = """\
+Circuit: trim search
+trim_code = 15
+other = 2
+trim_code = 17
+garbled = 1.2.3
+"""
+
+
+def test_last_printed_value_is_taken():
+    assert printed(LOG, "trim_code") == 17
+    assert printed(LOG, "other") == 2
+
+
+def test_absent_figure_fails():
+    with pytest.raises(BenchError):
+        printed(LOG, "trip_vdd")
+
+
+def test_garbled_figure_fails():
+    with pytest.raises(BenchError):
+        printed(LOG, "garbled")
+
+
+def test_environment_outside_signoff_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(BenchError):
+        environment()

@@ -1,0 +1,75 @@
+# bomret
+
+bomret is a hard macro for SKY130 microcontrollers. It holds a 256-bit SRAM bank of our own 6T cell (16 rows by 16 columns, read as 64 words of 4 bits) on a virtual ground (VGND) under an nfet_01v8 footer. While the footer is off, array leakage charges VGND and the cells keep their data until VDD minus VGND falls to their retention voltage. A clocked detector compares VGND with a trimmed tap of a res_high_po ladder once per microsecond and clears `valid` before any cell can flip, so the chip can wake the bank without refetching while `valid` reads 1. The detector trips at 0.50 VDD plus or minus 0.03 VDD after production trim, over 1.62 to 1.98 V and 0 to 70 C.
+
+```
+   clk en we addr wdata sleep validate rst_n        eval_clk test trim[4:0]
+    |        |                |                      |       |
+ +--v--------v----------------v-----------+   +------v-------v------+
+ | logic (SystemVerilog, sky130_fd_sc_hd) |   |                     |
+ | input registers, access timing, valid, |-->| evaluation gating   |
+ | sleep and wake                         |   | power fire arm      |
+ +--+-----------------------------+-------+   +---------+-----------+
+    | row col din pre_n wl_en     | footer_on           | select[4:0]
+    v we_en sa_en                 v                     v
+ +---------------------------------------+   +---------------------------------+
+ | bank: decoder, precharge, write       |   | detector: header, ladder with   |
+ | drivers, 4:1 column mux, 4 sense      |   | trim trees, StrongARM, latch    |
+ | amplifiers, 16 x 16 array, footer     |   |        ^ VGND        above ---->| to valid
+ |        VGND --------------------------+---+--------+                        |
+ +---------------------------------------+   +---------------------------------+
+                 VGND leaves the macro as the sense pin
+```
+
+## Results
+
+Every figure below is from the transistor schematic of this revision (the detector is not drawn yet), by `signoff sim signoff/bomret.toml BENCH --corner CORNER` with the nominal die unless a sample count is given. Only `signoff run` judges the whole set.
+
+RESULTS_TABLE
+
+Rows that are not met or not built yet are listed with their reasons in `signoff/pending`, which CI prints.
+
+## Ports
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| vdd, vss | supply | | 1.62 to 1.98 V, ground |
+| clk | input | 1 | access clock, 50 MHz; may be parked while asleep |
+| rst_n | input | 1 | asynchronous reset, active low |
+| en, we | input | 1 | access and write enable, sampled at the rising edge of clk |
+| addr | input | 6 | word address, [5:2] row, [1:0] column |
+| wdata, rdata | input, output | 4 | data; read data is valid before the rising edge that ends the read cycle |
+| sleep | input | 1 | 1 turns the footer off, sampled at clk; the first access is allowed one cycle after it falls |
+| validate | input | 1 | sampled at clk; sets `valid` once the whole bank has been written |
+| eval_clk | input | 1 | evaluation clock, 1 MHz, 50% duty; must run while asleep |
+| valid | output | 1 | set by `validate`, cleared by reset or by a trip |
+| trim | input | 5 | trim code from production test |
+| test | input | 1 | test mode: footer off, evaluations armed |
+| sense | analog | 1 | VGND; left open in use, forced by the tester in test mode |
+
+The trim search outputs `code` and `done` are not built yet.
+
+## Building and testing
+
+The project needs the SKY130 kit under `$PDK_ROOT`, ngspice, Yosys with `read_slang`, Icarus Verilog, Python 3 with pytest, and the sign-off command `signoff`, which is installed on the build machines and is not part of this repository. Only a run whose last line is SIGNOFF PASS is signed off.
+
+| Command | What it does |
+|---|---|
+| `make` | builds the generated netlists and the synthesised logic, then runs the retention bench at tt and prints its figures |
+| `make test` | unit tests of the measurement code, and the logic testbench on the RTL and on the mapped netlist |
+| `make signoff` | `signoff run signoff/bomret.toml`, every bench at every corner |
+
+CI runs `.ci/run`, which installs what it needs, runs `make test` and then `signoff run` on each configuration in `signoff/`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `spice/` | one hand-written subcircuit per block, and the scripts that type out the array, the ladder and the tap trees |
+| `rtl/` | the logic in SystemVerilog |
+| `scripts/` | synthesis and conversion of the logic to a SPICE netlist of kit cells |
+| `benches/` | ngspice decks and command benches for every row |
+| `python/bomret/` | measurement code used by the benches (trip extractor, flip finder, search) |
+| `tests/` | unit tests, the logic testbench and the cases they read |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | design notes and the design review |

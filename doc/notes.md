@@ -1,0 +1,12 @@
+# Design notes
+
+## Design failures
+
+Each entry gives what failed, why, and what was changed.
+
+- **Retention bench timed out.** The first deck ran `tran` with a 2 ns step, which also capped the time step through 40 us of gating, and ngspice had not finished after 30 minutes at tt. The step is now 10 ns, so the gated intervals take a few thousand points, and the bench is allowed 60 minutes.
+- **DC sweep of the array too slow.** A DC sweep of VGND over the bistable array needed about 37 Newton iterations a point and took minutes for 20 points. The flip search now ramps VGND at 20 mV/us in a transient and reads each cell's differential from the linearised record.
+- **Comparator kickback.** An input pair of 4/0.5 pulled the fixed ladder node down by 170 mV when the comparator fired. The pair is now 1.5/0.5 and the node carries a 5/5 NMOS gate capacitor of about 0.2 pF.
+- **Detector mean current.** Top-tree switches of 6/0.25 brought the mean current to 1.9 uA at tt from their gate charge. They are now 2/0.25.
+- **PMOS leakage at ff.** A 0.15 um PMOS leaks about 32 nA/um at ff and 70 C, more than the whole standby budget. Idle PMOS in the detector use 0.25 um or longer.
+- **Port order after synthesis.** Yosys with `read_slang` does not keep the declared port order. The conversion to SPICE takes the order from the RTL and checks names, directions and widths against the mapped netlist.
