@@ -6,7 +6,7 @@ sys.path.insert(0, str(ROOT / "python"))
 
 from bomret.detector_deck import trim_and_ramp        # noqa: E402
 from bomret.retention import lowest_flip              # noqa: E402
-from bomret.run import BenchError, environment, ngspice, printed   # noqa: E402
+from bomret.run import environment, ngspice, printed, run_bench   # noqa: E402
 from bomret.waveform import read_wrdata               # noqa: E402
 
 ROWS = COLUMNS = 16
@@ -137,8 +137,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, ValueError) as error:
-        print(f"margin bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("margin", main)

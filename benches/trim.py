@@ -5,7 +5,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
 from bomret.detector_deck import trim_and_ramp        # noqa: E402
-from bomret.run import BenchError, environment        # noqa: E402
+from bomret.run import environment, run_bench        # noqa: E402
 
 MID_CODE = 16
 
@@ -18,8 +18,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, ValueError) as error:
-        print(f"trim bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("trim", main)

@@ -1,4 +1,4 @@
-* wake: vgnd recovery after the footer turns on
+wake of the virtual ground after the footer turns on
 .include spice/array.spice
 .include spice/bank.spice
 
@@ -28,7 +28,7 @@ xdone3 done3 0 0 vddl vddl done_load3 sky130_fd_sc_hd__inv_1
 * STATE
 * The cells start as a checkerboard and vgnd starts above where the detector trips.
 * The read latches are set as well, because a symmetric latch solves to its metastable point.
-.ic v(xbank.xsense0.rdata)=0 v(xbank.xsense0.rdata_n)={vdd} v(xbank.xsense1.rdata)=0 v(xbank.xsense1.rdata_n)={vdd} v(xbank.xsense2.rdata)=0 v(xbank.xsense2.rdata_n)={vdd} v(xbank.xsense3.rdata)=0 v(xbank.xsense3.rdata_n)={vdd}
+.ic v(rdata0)=0 v(xbank.xsense0.rdata_n)={vdd} v(rdata1)=0 v(xbank.xsense1.rdata_n)={vdd} v(rdata2)=0 v(xbank.xsense2.rdata_n)={vdd} v(rdata3)=0 v(xbank.xsense3.rdata_n)={vdd}
 .ic v(xbank.xarray.xcell_0_0.q)={0.55*vdd} v(xbank.xarray.xcell_0_1.q)={vdd} v(xbank.xarray.xcell_0_2.q)={0.55*vdd} v(xbank.xarray.xcell_0_3.q)={vdd} v(xbank.xarray.xcell_0_4.q)={0.55*vdd} v(xbank.xarray.xcell_0_5.q)={vdd} v(xbank.xarray.xcell_0_6.q)={0.55*vdd} v(xbank.xarray.xcell_0_7.q)={vdd} v(xbank.xarray.xcell_0_8.q)={0.55*vdd} v(xbank.xarray.xcell_0_9.q)={vdd} v(xbank.xarray.xcell_0_10.q)={0.55*vdd} v(xbank.xarray.xcell_0_11.q)={vdd} v(xbank.xarray.xcell_0_12.q)={0.55*vdd} v(xbank.xarray.xcell_0_13.q)={vdd} v(xbank.xarray.xcell_0_14.q)={0.55*vdd} v(xbank.xarray.xcell_0_15.q)={vdd}
 .ic v(xbank.xarray.xcell_1_0.q)={vdd} v(xbank.xarray.xcell_1_1.q)={0.55*vdd} v(xbank.xarray.xcell_1_2.q)={vdd} v(xbank.xarray.xcell_1_3.q)={0.55*vdd} v(xbank.xarray.xcell_1_4.q)={vdd} v(xbank.xarray.xcell_1_5.q)={0.55*vdd} v(xbank.xarray.xcell_1_6.q)={vdd} v(xbank.xarray.xcell_1_7.q)={0.55*vdd} v(xbank.xarray.xcell_1_8.q)={vdd} v(xbank.xarray.xcell_1_9.q)={0.55*vdd} v(xbank.xarray.xcell_1_10.q)={vdd} v(xbank.xarray.xcell_1_11.q)={0.55*vdd} v(xbank.xarray.xcell_1_12.q)={vdd} v(xbank.xarray.xcell_1_13.q)={0.55*vdd} v(xbank.xarray.xcell_1_14.q)={vdd} v(xbank.xarray.xcell_1_15.q)={0.55*vdd}
 .ic v(xbank.xarray.xcell_2_0.q)={0.55*vdd} v(xbank.xarray.xcell_2_1.q)={vdd} v(xbank.xarray.xcell_2_2.q)={0.55*vdd} v(xbank.xarray.xcell_2_3.q)={vdd} v(xbank.xarray.xcell_2_4.q)={0.55*vdd} v(xbank.xarray.xcell_2_5.q)={vdd} v(xbank.xarray.xcell_2_6.q)={0.55*vdd} v(xbank.xarray.xcell_2_7.q)={vdd} v(xbank.xarray.xcell_2_8.q)={0.55*vdd} v(xbank.xarray.xcell_2_9.q)={vdd} v(xbank.xarray.xcell_2_10.q)={0.55*vdd} v(xbank.xarray.xcell_2_11.q)={vdd} v(xbank.xarray.xcell_2_12.q)={0.55*vdd} v(xbank.xarray.xcell_2_13.q)={vdd} v(xbank.xarray.xcell_2_14.q)={0.55*vdd} v(xbank.xarray.xcell_2_15.q)={vdd}

@@ -3,10 +3,10 @@ import sys
 ROWS = 16
 COLUMNS = 16
 
-# Wire estimates for a 3.6 um x 2.4 um cell at about 0.2 fF/um of metal.
-WORDLINE_WIRE = "12f"  # 16 cells x 3.6 um
-BITLINE_WIRE = "8f"  # 16 cells x 2.4 um
-VGND_WIRE = "190f"  # one 58 um rail a row plus two straps
+# WIRE ESTIMATES
+WORDLINE_WIRE = "12f"
+BITLINE_WIRE = "8f"
+VGND_WIRE = "190f"
 
 
 def netlist():
@@ -18,10 +18,13 @@ def netlist():
     for r in range(ROWS):
         for c in range(COLUMNS):
             lines.append(f"xcell_{r}_{c} bl{c} blb{c} wl{r} vdd vgnd vss sram_cell")
-    lines += ["", "* WIRE ESTIMATES"]
+    lines += ["", "* WIRE ESTIMATES", "* Estimated for a 3.6 um x 2.4 um cell and about 0.2 fF/um of metal."]
+    lines += ["* wordlines, 16 cells x 3.6 um"]
     lines += [f"cwire_wl{r} wl{r} vss {WORDLINE_WIRE}" for r in range(ROWS)]
+    lines += ["* bitlines, 16 cells x 2.4 um"]
     lines += [f"cwire_bl{c} bl{c} vss {BITLINE_WIRE}" for c in range(COLUMNS)]
     lines += [f"cwire_blb{c} blb{c} vss {BITLINE_WIRE}" for c in range(COLUMNS)]
+    lines += ["* vgnd, a 58 um rail a row plus two straps"]
     lines += [f"cwire_vgnd vgnd vss {VGND_WIRE}", "", ".ends"]
     return "\n".join(lines) + "\n"
 

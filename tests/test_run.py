@@ -1,6 +1,6 @@
 import pytest
 
-from bomret.run import BenchError, environment, printed
+from bomret.run import BenchError, environment, printed, run_bench
 
 LOG = """\
 Circuit: trim search
@@ -30,3 +30,11 @@ def test_environment_outside_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(BenchError):
         environment()
+
+
+def test_failing_body_exits_non_zero():
+    def body():
+        raise BenchError("no waveform")
+    with pytest.raises(SystemExit) as stop:
+        run_bench("trim", body)
+    assert stop.value.code == 1

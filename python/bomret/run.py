@@ -2,6 +2,7 @@ import os
 import pathlib
 import re
 import subprocess
+import sys
 
 
 class BenchError(RuntimeError):
@@ -49,3 +50,12 @@ def printed(log, name):
         return float(found[-1])
     except ValueError as error:
         raise BenchError(f"'{name}' is not a number: {found[-1]}") from error
+
+
+def run_bench(name, body):
+    """Run a command bench's body; any failure prints why and exits non-zero."""
+    try:
+        body()
+    except (BenchError, ValueError) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -10,3 +10,9 @@ Each entry gives what failed, why, and what was changed.
 - **Detector mean current.** Top-tree switches of 6/0.25 brought the mean current to 1.9 uA at tt from their gate charge. They are now 2/0.25.
 - **PMOS leakage at ff.** A 0.15 um PMOS leaks about 32 nA/um at ff and 70 C, more than the whole standby budget. Idle PMOS in the detector use 0.25 um or longer.
 - **Port order after synthesis.** Yosys with `read_slang` does not keep the declared port order. The conversion to SPICE takes the order from the RTL and checks names, directions and widths against the mapped netlist.
+- **Operating point of the bistable array.** An operating point of the bank at a forced VGND, started from the stored pattern by `.nodeset`, needed over 3,000 iterations of gmin and source stepping, and about half the cells came out in the wrong state. The flip search therefore stays a transient ramp, which holds every state by continuity.
+- **Expression comparisons in ngspice.** In a `let` line, `>` and `<` are taken as output redirection and the deck stops with "ambiguous output redirect". The control blocks use `gt` and `lt`.
+
+## Cell flip level
+
+At tt, ss and sf no cell of the mismatched array flipped before VGND reached VDD minus 10 mV, on a ramp of 20 mV/us. The low node of a cell is not held at VGND there. It sits a few hundred millivolts below it, because the pull-down turns off as its source rises while the drain junction to the substrate (vss) still leaks, so the cell keeps a differential of about 0.3 V. A forced operating point shows the same split. In that case the margin bench reports the top of the ramp as the flip level, which is a lower bound, and prints `flip_found = 0`. At ff the cells do flip, near 1.5 V with VDD at 1.98 V.
