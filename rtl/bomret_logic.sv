@@ -62,7 +62,8 @@ module bomret_logic (
   // ACCESS TIMING
   // These gates see clk and the register outputs together, so at the rising
   // edge that ends an access, wl_en and we_en pulse high for about one
-  // clock-to-Q delay on the old row.
+  // clock-to-Q delay on the old row. The bank gates each with a delayed copy
+  // of itself, so the pulse reaches no wordline or write driver.
   logic access;
   assign access = en_q & ~sleep_q;
 

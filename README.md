@@ -23,9 +23,24 @@ bomret is a hard macro for SKY130 microcontrollers. It holds a 256-bit SRAM bank
 
 ## Results
 
-Every figure below is from the transistor schematic of this revision (the detector is not drawn yet), by `signoff sim signoff/bomret.toml BENCH --corner CORNER` with the nominal die unless a sample count is given. Only `signoff run` judges the whole set.
+Every figure below comes from the transistor schematic of the circuits first committed as 07f5bf5 (unchanged since), by `signoff sim signoff/bomret.toml BENCH --corner CORNER` on 2026-12-24, with the nominal die unless a sample count is given. Only `signoff run` judges the whole set.
 
-RESULTS_TABLE
+| Row | Limit | Value | Corner | Source | Run |
+|---|---|---|---|---|---|
+| function_typical | 0 bit errors | 0 (VGND 37 mV at wake, `valid` held) | tt | schematic | retention bench |
+| function_corners | 0 bit errors | FUNCTION_CORNERS | ss, ff, sf, fs | schematic | retention bench, one run a corner |
+| trip_trimmed | 0.47 to 0.53 VDD | 0.4865 to 0.5024 VDD (worst 0.4865, ss sample 7) | all five | schematic | trim bench, 10 samples a corner |
+| trip_untrimmed (reported) | | 0.4873 to 0.5050 VDD at code 16 | all five | schematic | trim bench, 10 samples a corner |
+| retention_margin | at least 100 mV | 356 mV worst (ff sample 3), 792 mV or more elsewhere | all five | schematic | margin bench, 5 samples a corner |
+| wake | at most 20 ns | 0.50 ns | ss | schematic | wake bench |
+| standby | at most 50 nW | 0.63 nW | ff | schematic | standby bench |
+| mean_current | at most 2 uA | 1.42 uA (logic cells serving it 0.03 uA) | tt | schematic | evaluate bench |
+| gated_current (stretch) | at most 20% | 5.2% | ff | schematic | gated bench |
+| model_agreement | at most 10% | not built | tt, 70 C | model | |
+| logic_bench, trim_search_bench, logic_reset | 0 | not built | | | |
+| flow_routing, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | not built | | | |
+
+The retention margin at tt, ss, sf and fs is a lower bound, because no cell flipped before VGND reached VDD minus 10 mV (see `doc/notes.md`). Every row that names the extracted detector was met on its schematic, since the detector is not drawn yet. The evaluate bench also ran the case of `eval_clk` parked for 50 us before sleep, entering sleep in each phase of `eval_clk` with VGND at 0.1 VDD: `arm` stayed low until the next rising edge of `eval_clk` and `above` never rose.
 
 Rows that are not met or not built yet are listed with their reasons in `signoff/pending`, which CI prints.
 

@@ -16,3 +16,22 @@ Each entry gives what failed, why, and what was changed.
 ## Cell flip level
 
 At tt, ss and sf no cell of the mismatched array flipped before VGND reached VDD minus 10 mV, on a ramp of 20 mV/us. The low node of a cell is not held at VGND there. It sits a few hundred millivolts below it, because the pull-down turns off as its source rises while the drain junction to the substrate (vss) still leaks, so the cell keeps a differential of about 0.3 V. A forced operating point shows the same split. In that case the margin bench reports the top of the ramp as the flip level, which is a lower bound, and prints `flip_found = 0`. At ff the cells do flip, near 1.5 V with VDD at 1.98 V.
+- **Enable pulse at the end of an access.** `wl_en` and `we_en` are made from clk and the registered enables, so at the rising edge that ends an access they pulse high for one clock-to-Q delay on the old row (1.43 V for 140 ps at tt in the logic's own ngspice run). The row decoder and the write drivers now AND each enable with a copy delayed by four long-channel inverters, which opens the wordline about 1.3 ns after `wl_en` at tt and keeps the pulse off every wordline and bitline. The cost is that row, column and data must settle within about 0.6 ns of the clock edge at ff.
+- **Periphery leakage at ff.** With 0.15 um PMOS in the periphery the gated bank drew 68% of its ungated current at ff, 70 C. The periphery PMOS are now 0.18 um long (0.67 against 32 nA/um), which brought the ratio to about 5%.
+
+## Run times
+
+Each bench was timed once with `signoff sim signoff/bomret.toml BENCH --corner CORNER` on this revision, on one thread per ngspice run, while other runs shared the eight cores, so the figures are upper bounds. CI runs every corner and sample, which gives the CPU time below.
+
+| Bench | Corner of the timed run | CPU minutes per run | Runs in CI | CPU minutes in CI |
+|---|---|---|---|---|
+| retention | tt | 25 | 5 | 125 |
+| trim | tt, nominal die | 0.5 | 50 | 25 |
+| margin | tt, nominal die | 1.4 | 25 | 35 |
+| evaluate | tt | 3.6 | 1 | 4 |
+| standby | ff | 0.8 | 1 | 1 |
+| wake | ss | 0.5 | 1 | 0.5 |
+| gated | ff | 0.8 | 1 | 1 |
+| build and unit tests | | 0.5 | 1 | 0.5 |
+
+The total is about 190 CPU minutes against the 150 of the plan. The retention runs dominate, because 256 clock cycles of the whole circuit take about 4 s each, and one retention run (about 25 minutes) is the shortest possible CI on any number of cores. On two cores the whole CI would take about 95 minutes.
