@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-GENERATED = spice/array.spice spice/ladder.spice spice/tap_select.spice benches/retention.sp
+GENERATED = spice/array.spice spice/ladder.spice spice/tap_select.spice
 LOGIC = build/logic/bomret_logic.spice
 
 .PHONY: all build logic test signoff clean
@@ -24,9 +24,6 @@ spice/ladder.spice: spice/gen_ladder.py
 
 spice/tap_select.spice: spice/gen_tap_select.py
 	$(PYTHON) spice/gen_tap_select.py
-
-benches/retention.sp: benches/gen_retention.py
-	$(PYTHON) benches/gen_retention.py
 
 test: build
 	$(PYTHON) -m pytest -q

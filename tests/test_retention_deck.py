@@ -1,0 +1,35 @@
+import pytest
+
+from bomret import retention_deck as plan
+
+
+def test_each_pin_changes_in_time_order():
+    schedule = plan.full([plan.GATED, 3e-6])
+    for pin, levels in schedule.levels.items():
+        times = [when for when, _ in levels]
+        assert times == sorted(times), pin
+        assert all(later - earlier > plan.EDGE for earlier, later in zip(times[1:], times[2:])), pin
+
+
+def test_gates_have_the_asked_lengths_in_order():
+    schedule = plan.full([plan.GATED, 3e-6])
+    lengths = [end - start for start, end in schedule.gates]
+    assert lengths == pytest.approx([plan.GATED, 3e-6])
+
+
+def test_reads_expect_the_pattern_then_its_inverse():
+    schedule = plan.full([1e-6, 1e-6])
+    expected = [value for _, value in schedule.reads]
+    assert len(expected) == 128
+    assert expected[:4] == [0, 15, 0, 15]
+    assert expected[4:8] == [15, 0, 15, 0]
+    assert expected[64:68] == [15, 0, 15, 0]
+
+
+def test_clock_is_parked_while_gated():
+    schedule = plan.full([2e-6, 2e-6])
+    for start, end in schedule.gates:
+        edges = [when for when, value in schedule.levels["clk"] if start < when < end]
+        assert edges == []
+        rising = [when for when, value in schedule.levels["eval_clk"] if value and start <= when < end]
+        assert len(rising) == 2
