@@ -23,12 +23,12 @@ bomret is a hard macro for SKY130 microcontrollers. It holds a 256-bit SRAM bank
 
 ## Results
 
-Every figure below comes from the transistor schematic of the circuits first committed as 07f5bf5 (unchanged since), by `signoff sim signoff/bomret.toml BENCH --corner CORNER` on 2026-12-24, with the nominal die unless a sample count is given. Only `signoff run` judges the whole set.
+Every figure below comes from the transistor schematic of the circuits first committed as 07f5bf5 (unchanged since), by `signoff sim signoff/bomret.toml BENCH --corner CORNER` on 2026-12-24, with the nominal die unless a sample count is given. The retention runs at tt, ss, sf and fs gated for the full 20 us because `valid` never fell, and predate the bench's trip probe, which leaves such a schedule unchanged. Only `signoff run` judges the whole set.
 
 | Row | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
 | function_typical | 0 bit errors | 0 (VGND 37 mV at wake, `valid` held) | tt | schematic | retention bench |
-| function_corners | 0 bit errors | FUNCTION_CORNERS | ss, ff, sf, fs | schematic | retention bench, one run a corner |
+| function_corners | 0 bit errors | 0 at every corner; at ff `valid` fell 4.5 us into gating and the bank was woken there | ss, ff, sf, fs | schematic | retention bench, one run a corner |
 | trip_trimmed | 0.47 to 0.53 VDD | 0.4865 to 0.5024 VDD (worst 0.4865, ss sample 7) | all five | schematic | trim bench, 10 samples a corner |
 | trip_untrimmed (reported) | | 0.4873 to 0.5050 VDD at code 16 | all five | schematic | trim bench, 10 samples a corner |
 | retention_margin | at least 100 mV | 356 mV worst (ff sample 3), 792 mV or more elsewhere | all five | schematic | margin bench, 5 samples a corner |

@@ -5,6 +5,7 @@
 Each entry gives what failed, why, and what was changed.
 
 - **Retention bench timed out.** The first deck ran `tran` with a 2 ns step, which also capped the time step through 40 us of gating, and ngspice had not finished after 30 minutes at tt. The step is now 10 ns, so the gated intervals take a few thousand points, and the bench is allowed 60 minutes.
+- **All bits lost at ff.** The first retention bench gated for a fixed 20 us. At ff, 1.98 V, 70 C the virtual ground settled at 1.71 V, `valid` fell at the trip as intended, but the bank stayed gated until 20 us and every one of the 512 bits read back wrong, since cells flip near 1.5 V there. The specification gates for 20 us or the trip time if shorter. The bench now runs a probe first, the macro asleep from the stored pattern, finds where `valid` falls, and wakes the bank one clk period after that edge.
 - **DC sweep of the array too slow.** A DC sweep of VGND over the bistable array needed about 37 Newton iterations a point and took minutes for 20 points. The flip search now ramps VGND at 20 mV/us in a transient and reads each cell's differential from the linearised record.
 - **Comparator kickback.** An input pair of 4/0.5 pulled the fixed ladder node down by 170 mV when the comparator fired. The pair is now 1.5/0.5 and the node carries a 5/5 NMOS gate capacitor of about 0.2 pF.
 - **Detector mean current.** Top-tree switches of 6/0.25 brought the mean current to 1.9 uA at tt from their gate charge. They are now 2/0.25.
@@ -25,7 +26,7 @@ Each bench was timed once with `signoff sim signoff/bomret.toml BENCH --corner C
 
 | Bench | Corner of the timed run | CPU minutes per run | Runs in CI | CPU minutes in CI |
 |---|---|---|---|---|
-| retention | tt | 25 | 5 | 125 |
+| retention | tt (ff with its probe: 34) | 25 | 5 | 150 |
 | trim | tt, nominal die | 0.5 | 50 | 25 |
 | margin | tt, nominal die | 1.4 | 25 | 35 |
 | evaluate | tt | 3.6 | 1 | 4 |
@@ -34,4 +35,4 @@ Each bench was timed once with `signoff sim signoff/bomret.toml BENCH --corner C
 | gated | ff | 0.8 | 1 | 1 |
 | build and unit tests | | 0.5 | 1 | 0.5 |
 
-The total is about 190 CPU minutes against the 150 of the plan. The retention runs dominate, because 256 clock cycles of the whole circuit take about 4 s each, and one retention run (about 25 minutes) is the shortest possible CI on any number of cores. On two cores the whole CI would take about 95 minutes.
+The total is about 215 CPU minutes against the 150 of the plan. The retention runs dominate, because 256 clock cycles of the whole circuit take about 4 s each, and one retention run (25 to 34 minutes) is the shortest possible CI on any number of cores. On two cores the whole CI would take about 110 minutes, close to the 120-minute limit, so the retention run is the first to shorten.
