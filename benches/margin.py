@@ -5,11 +5,12 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
 from bomret.detector_deck import trim_and_ramp        # noqa: E402
+from bomret.retention_deck import COLUMNS, ROWS, pattern_lines, stored   # noqa: E402
+from bomret.retention_deck import cell_node as macro_cell_node   # noqa: E402
 from bomret.retention import lowest_flip              # noqa: E402
 from bomret.run import environment, ngspice, printed, run_bench   # noqa: E402
 from bomret.waveform import read_wrdata               # noqa: E402
 
-ROWS = COLUMNS = 16
 RAMP_BOTTOM = 0.4       # of vdd
 RAMP_TOP = 0.01         # volts below vdd
 RAMP_RATE = 0.02        # volts per microsecond
@@ -21,11 +22,7 @@ BANK_OUTPUTS = [f"rdata{k}" for k in range(4)] + [f"sa_done{k}" for k in range(4
 
 
 def cell_node(row, column, side):
-    return f"v(xbank.xarray.xcell_{row}_{column}.{side})"
-
-
-def stored(row, column, inverse):
-    return (row + column + inverse) % 2
+    return macro_cell_node(row, column, side, bank="xbank")
 
 
 def bank_deck(corner, trip_volts):
@@ -60,11 +57,7 @@ def bank_deck(corner, trip_volts):
         "",
         "* STORED PATTERN",
     ]
-    for row in range(ROWS):
-        for column in range(COLUMNS):
-            high = "{vrun*inverse}" if (row + column) % 2 == 0 else "{vrun*(1-inverse)}"
-            low = "{vrun*(1-inverse)}" if (row + column) % 2 == 0 else "{vrun*inverse}"
-            lines.append(f".nodeset {cell_node(row, column, 'q')}={high} {cell_node(row, column, 'qb')}={low}")
+    lines += pattern_lines(".nodeset", "vrun", bank="xbank")
     lines += [".ic v(vgnd)={vinitial}", ""]
 
     nodes = " ".join(cell_node(r, c, side) for r in range(ROWS) for c in range(COLUMNS) for side in ("q", "qb"))

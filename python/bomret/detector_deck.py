@@ -1,4 +1,6 @@
-from bomret.sar import tap_share
+from bomret.run import ngspice, printed
+from bomret.trip import trip_level
+from bomret.waveform import read_wrdata
 
 # evaluation phases as the logic makes them while armed: power for 500 ns, then fire
 DRIVE = """\
@@ -90,14 +92,13 @@ def ramp(name, vdd, temp, code_vector, wave_file):
     return "\n".join(lines)
 
 
-def deck(title, header, netlist, body_control, extra=""):
+def deck(title, header, netlist, root, body_control):
     return "\n".join([
         title,
         f".include {header}",
         f".include {netlist}",
-        ".include spice/detector.spice",
+        f".include {root}/spice/detector.spice",
         DRIVE,
-        extra,
         ".options klu",
         ".save v(vgnd) v(above)",
         ".control",
@@ -115,27 +116,19 @@ def search_control():
     return SEARCH.format(bits=SET_BITS)
 
 
-def nominal_tap(code):
-    return tap_share(code)
-
-
 def trim_and_ramp(corner, root, untrimmed_code=None, name="trim"):
     """Trim search at 1.80 V and 27 C, then slow ramps at the corner with the code held.
 
     Returns the code and the trips (share of vdd) keyed "trimmed" and, when an
     untrimmed code is given, "untrimmed".
     """
-    from bomret.run import ngspice, printed
-    from bomret.trip import trip_level
-    from bomret.waveform import read_wrdata
-
     ramps = {"trimmed": "code"}
     if untrimmed_code is not None:
         ramps["untrimmed"] = str(untrimmed_code)
     control = [search_control()]
     control += [ramp(label, corner["vdd"], corner["temp"], code, f"{label}.txt") for label, code in ramps.items()]
-    text = deck("trim search and slow ramp", corner["header"], corner["netlist"], "\n".join(control))
-    log = ngspice(text.replace(".include spice/", f".include {root}/spice/"), corner["dir"], name)
+    text = deck("trim search and slow ramp", corner["header"], corner["netlist"], root, "\n".join(control))
+    log = ngspice(text, corner["dir"], name)
 
     trips = {}
     for label in ramps:

@@ -18,8 +18,7 @@ ROWS = COLUMNS = 16
 
 def checkerboard(word, inverse):
     row, column = divmod(word, 4)
-    bit = (row + column + inverse) % 2
-    return 15 if bit else 0
+    return 15 if stored(row, column, inverse) else 0
 
 
 class Schedule:
@@ -136,8 +135,25 @@ def circuit(schedule, includes):
     return lines
 
 
-def cell_node(row, column, side):
-    return f"v(xdut.xbank.xarray.xcell_{row}_{column}.{side})"
+def cell_node(row, column, side, bank="xdut.xbank"):
+    return f"v({bank}.xarray.xcell_{row}_{column}.{side})"
+
+
+def stored(row, column, inverse):
+    """Bit held by a cell in the physical checkerboard, or its inverse."""
+    return (row + column + inverse) % 2
+
+
+def pattern_lines(directive, supply, bank="xdut.xbank"):
+    """One .ic or .nodeset line a cell, holding the checkerboard or, with the parameter inverse=1, its inverse."""
+    lines = []
+    for row in range(ROWS):
+        for column in range(COLUMNS):
+            one = f"{{{supply}*inverse}}" if stored(row, column, 0) == 0 else f"{{{supply}*(1-inverse)}}"
+            zero = f"{{{supply}*(1-inverse)}}" if stored(row, column, 0) == 0 else f"{{{supply}*inverse}}"
+            lines.append(f"{directive} {cell_node(row, column, 'q', bank)}={one} "
+                         f"{cell_node(row, column, 'qb', bank)}={zero}")
+    return lines
 
 
 def probe_deck(schedule, includes, wave_file):
@@ -147,11 +163,7 @@ def probe_deck(schedule, includes, wave_file):
         "* read latches set on purpose, since a symmetric latch solves to its midpoint",
         ".ic " + " ".join(f"v(rdata{k})=0 v(xdut.xbank.xsense{k}.rdata_n)={{vdd}}" for k in range(4)),
     ]
-    for row in range(ROWS):
-        for column in range(COLUMNS):
-            one = "{vdd*inverse}" if (row + column) % 2 == 0 else "{vdd*(1-inverse)}"
-            zero = "{vdd*(1-inverse)}" if (row + column) % 2 == 0 else "{vdd*inverse}"
-            lines.append(f".ic {cell_node(row, column, 'q')}={one} {cell_node(row, column, 'qb')}={zero}")
+    lines += pattern_lines(".ic", "vdd")
     stop = schedule.time
     lines += [
         ".options klu",
