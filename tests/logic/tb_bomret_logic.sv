@@ -74,6 +74,13 @@ module tb_bomret_logic;
     repeat (cycles) low_phase();
   endtask
 
+  task automatic validate_bank;
+    validate = 1'b1;
+    low_phase();
+    validate = 1'b0;
+    idle(2);
+  endtask
+
   task automatic eval_edge(input logic level);
     eval_clk = level;
     #2;
@@ -212,10 +219,7 @@ module tb_bomret_logic;
     idle(2);
     check(!valid, "valid stays clear after above falls");
 
-    validate = 1'b1;
-    low_phase();
-    validate = 1'b0;
-    idle(2);
+    validate_bank();
     check(valid, "validate sets valid again");
 
     // Sleep with eval_clk parked low
@@ -283,10 +287,7 @@ module tb_bomret_logic;
     access(1'b1, 6'd1, 4'h3, 1'b1);
     access(1'b1, 6'd17, 4'h9, 1'b1);
     check(!valid, "a partial refill does not set valid");
-    validate = 1'b1;
-    low_phase();
-    validate = 1'b0;
-    idle(2);
+    validate_bank();
     check(valid, "validate sets valid after the refill");
 
     // Test mode while awake
