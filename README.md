@@ -23,7 +23,7 @@ bomret is a hard macro for SKY130 microcontrollers. It holds a 256-bit SRAM bank
 
 ## Results
 
-Every figure below comes from the transistor schematic (the detector is not drawn yet), in one run of `.ci/run` on a clean clone of 2250806 with an empty HOME on 2026-12-24, which ran `signoff run signoff/bomret.toml` over every corner and sample (1855 s on eight cores). The verdict was SIGNOFF OPEN: every row that is built was met, and the rest are on the pending list.
+Every figure below comes from the transistor schematic (the detector is not drawn yet), in one run of `.ci/run` on a clean clone of 0dbc01d with an empty HOME on 2026-12-24, which ran `signoff run signoff/bomret.toml` over every corner and sample (1895 s on eight cores). The verdict was SIGNOFF OPEN: every row that is built was met, and the rest are on the pending list.
 
 | Row | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|

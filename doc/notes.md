@@ -22,7 +22,7 @@ At tt, ss and sf no cell of the mismatched array flipped before VGND reached VDD
 
 ## Run times
 
-The whole of `.ci/run` on a clean clone of 2250806 took 1855 s of wall time on eight cores, with the five retention runs as the critical path.
+The whole of `.ci/run` on a clean clone of 0dbc01d took 1895 s of wall time on eight cores, with the five retention runs as the critical path.
 
 
 Each bench was timed once with `signoff sim signoff/bomret.toml BENCH --corner CORNER` on this revision, on one thread per ngspice run, while other runs shared the eight cores, so the figures are upper bounds. CI runs every corner and sample, which gives the CPU time below.
