@@ -27,13 +27,13 @@ rsense_c31_v0 sense_zero vgnd_c31_v0 1k
 rsense_c31_vh sense_half vgnd_c31_vh 1k
 
 * DETECTORS
-xdet_c0_v0 vgnd_c0_v0 power fire arm sel_low sel_low sel_low sel_low sel_low above_c0_v0 vdd_c0_v0 0 detector
+xdet_c0_v0 vgnd_c0_v0 power fire arm sel_low sel_low sel_low sel_low sel_low sel_low above_c0_v0 vdd_c0_v0 0 detector
 xload_c0_v0 above_c0_v0 0 0 vdrv vdrv above_b_c0_v0 sky130_fd_sc_hd__inv_1
-xdet_c0_vh vgnd_c0_vh power fire arm sel_low sel_low sel_low sel_low sel_low above_c0_vh vdd_c0_vh 0 detector
+xdet_c0_vh vgnd_c0_vh power fire arm sel_low sel_low sel_low sel_low sel_low sel_low above_c0_vh vdd_c0_vh 0 detector
 xload_c0_vh above_c0_vh 0 0 vdrv vdrv above_b_c0_vh sky130_fd_sc_hd__inv_1
-xdet_c31_v0 vgnd_c31_v0 power fire arm sel_high sel_high sel_high sel_high sel_high above_c31_v0 vdd_c31_v0 0 detector
+xdet_c31_v0 vgnd_c31_v0 power fire arm sel_low sel_high sel_high sel_high sel_high sel_high above_c31_v0 vdd_c31_v0 0 detector
 xload_c31_v0 above_c31_v0 0 0 vdrv vdrv above_b_c31_v0 sky130_fd_sc_hd__inv_1
-xdet_c31_vh vgnd_c31_vh power fire arm sel_high sel_high sel_high sel_high sel_high above_c31_vh vdd_c31_vh 0 detector
+xdet_c31_vh vgnd_c31_vh power fire arm sel_low sel_high sel_high sel_high sel_high sel_high above_c31_vh vdd_c31_vh 0 detector
 xload_c31_vh above_c31_vh 0 0 vdrv vdrv above_b_c31_vh sky130_fd_sc_hd__inv_1
 
 * LATCH STATES

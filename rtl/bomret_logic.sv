@@ -24,6 +24,7 @@ module bomret_logic (
   output logic       power,
   output logic       fire,
   output logic       arm,
+  output logic       shift,
   output logic [4:0] select,
   output logic       valid
 );
@@ -86,21 +87,51 @@ module bomret_logic (
   end
 
   // EVALUATION GATING
-  // sleep_q crosses into the eval_clk domain without a synchroniser. It only
-  // changes on clk, and clk is parked while the bank is asleep, so it is
-  // stable whenever arm can rise.
+  // sleep_q and test reach the eval_clk domain through two flops that clear at
+  // once and release on eval_clk, so armed rises at the second rising edge of
+  // eval_clk after the bank sleeps (within 2 us) and the first decision follows
+  // half a period later.
   logic asleep_or_test;
   logic arm_clear_n;
+  logic arm_sync;
+  logic armed;
   assign asleep_or_test = sleep_q | test;
   assign arm_clear_n    = rst_n & asleep_or_test;
 
   always_ff @(posedge eval_clk or negedge arm_clear_n) begin
-    if (!arm_clear_n) arm <= 1'b0;
-    else arm <= asleep_or_test;
+    if (!arm_clear_n) begin
+      arm_sync <= 1'b0;
+      armed    <= 1'b0;
+    end else begin
+      arm_sync <= asleep_or_test;
+      armed    <= arm_sync;
+    end
   end
 
-  assign power = arm & eval_clk;
-  assign fire  = arm & ~eval_clk;
+  logic test_clear_n;
+  logic test_sync;
+  logic test_q;
+  assign test_clear_n = rst_n & test;
+
+  always_ff @(posedge eval_clk or negedge test_clear_n) begin
+    if (!test_clear_n) begin
+      test_sync <= 1'b0;
+      test_q    <= 1'b0;
+    end else begin
+      test_sync <= test;
+      test_q    <= test_sync;
+    end
+  end
+
+  // A trip while asleep stops the evaluations until wake, since valid is
+  // already clear. In test mode the latch is cleared in every high phase of
+  // eval_clk instead, so each trial starts from a clear above.
+  logic stop;
+  assign stop  = above & ~test_q;
+  assign power = armed & eval_clk & ~stop;
+  assign fire  = armed & ~eval_clk & ~stop;
+  assign arm   = armed & ~(test_q & eval_clk);
+  assign shift = test_q;
 
   // TRIM
   assign select = trim;

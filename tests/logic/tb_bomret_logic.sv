@@ -30,6 +30,7 @@ module tb_bomret_logic;
   logic       power;
   logic       fire;
   logic       arm;
+  logic       shift;
   logic [4:0] select;
   logic       valid;
 
@@ -40,7 +41,7 @@ module tb_bomret_logic;
     .clk, .rst_n, .en, .we, .addr, .wdata, .sleep, .validate, .eval_clk, .test,
     .trim, .above, .sa_done,
     .row, .col, .din, .pre_n, .wl_en, .we_en, .sa_en, .footer_on, .power, .fire,
-    .arm, .select, .valid
+    .arm, .shift, .select, .valid
   );
 
   // CLOCK
@@ -248,6 +249,13 @@ module tb_bomret_logic;
     check(clk === 1'b0, "clk parked low");
 
     // Evaluation cycles
+    // The first rising edge of eval_clk only carries sleep through the synchroniser.
+    eval_edge(1'b1);
+    check(!arm && !power && !fire, "no evaluation at the first rising edge of eval_clk");
+    #496;
+    eval_edge(1'b0);
+    check(!arm && !power && !fire, "no fire before arm");
+    #496;
     for (int cycle = 0; cycle < 3; cycle++) begin
       eval_edge(1'b1);
       check(arm && power && !fire, "power in the high phase of eval_clk");
@@ -259,15 +267,22 @@ module tb_bomret_logic;
     check(valid, "valid survives evaluation without a trip");
 
     // Trip while asleep
+    // above stays set until the latch is disarmed at wake.
     eval_edge(1'b1);
     #100;
     above = 1'b1;
     #1;
     check(!valid, "a trip clears valid while asleep");
-    #100;
-    above = 1'b0;
-    #295;
+    check(!power && arm, "a trip stops power and keeps the latch armed");
+    #395;
     eval_edge(1'b0);
+    check(!fire && arm, "no fire after a trip");
+    #496;
+    eval_edge(1'b1);
+    check(!power && !fire, "no evaluation after a trip");
+    #496;
+    eval_edge(1'b0);
+    check(!power && !fire && !shift, "evaluations stay stopped until wake");
     #200;
 
     // Wake
@@ -275,6 +290,7 @@ module tb_bomret_logic;
     clk_run = 1'b1;
     high_phase();
     check(!arm && !power && !fire, "arm clears at once on wake");
+    above = 1'b0;
     check(footer_on, "footer on after wake");
     check_quiet("first cycle after wake");
     low_phase();
@@ -294,15 +310,28 @@ module tb_bomret_logic;
     test = 1'b1;
     #1;
     check(!footer_on, "footer off in test");
-    check(!arm, "arm waits for eval_clk in test");
+    check(!arm && !shift, "arm and shift wait for eval_clk in test");
     eval_edge(1'b1);
-    check(arm && power, "arm rises in test while awake");
+    check(!power && !shift, "no evaluation at the first rising edge in test");
     eval_edge(1'b0);
-    check(fire, "fire in test");
+    check(!fire, "no fire at the first falling edge in test");
+    for (int trial = 0; trial < 2; trial++) begin
+      eval_edge(1'b1);
+      check(power && !arm && shift, "power with the latch held clear in the high phase of a trial");
+      eval_edge(1'b0);
+      check(fire && arm, "fire with the latch armed in the low phase of a trial");
+      above = 1'b1;
+      #1;
+      check(fire && shift, "a set above does not stop a test trial");
+      eval_edge(1'b1);
+      check(!arm && power, "the latch clears at the start of the next trial");
+      above = 1'b0;
+      eval_edge(1'b0);
+    end
     access(1'b0, 6'd3, 4'h0, 1'b1);
     test = 1'b0;
     #1;
-    check(!arm && !fire && footer_on, "arm clears and footer returns when test falls");
+    check(!arm && !fire && !shift && footer_on, "arm and shift clear and footer returns when test falls");
 
     // Asynchronous reset
     sleep = 1'b1;
@@ -310,6 +339,8 @@ module tb_bomret_logic;
     low_phase();
     clk_run = 1'b0;
     #50;
+    eval_edge(1'b1);
+    eval_edge(1'b0);
     eval_edge(1'b1);
     check(arm, "arm set before reset");
     #20;
