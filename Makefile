@@ -1,10 +1,11 @@
 PYTHON ?= python3
 CORNER ?= tt
+TIGHT_RELTOL ?= 1e-6
 
 GENERATED = spice/array.spice spice/ladder.spice spice/tap_select.spice
-LOGIC = build/logic/bomret_logic.spice
+LOGIC = build/logic/bomret_logic.spice build/logic/bomret_logic_cone.spice
 
-.PHONY: all build logic test signoff clean
+.PHONY: all build logic test signoff convergence clean
 
 all: build
 	signoff sim signoff/bomret.toml retention --corner $(CORNER)
@@ -31,6 +32,11 @@ test: build
 
 signoff: build
 	signoff run signoff/bomret.toml
+
+# Trim bench at ss over its samples, at the detector benches' reltol and ten times tighter.
+convergence: build
+	signoff sim signoff/bomret.toml trim --corner ss --out build/convergence/reltol_default
+	BOMRET_RELTOL=$(TIGHT_RELTOL) signoff sim signoff/bomret.toml trim --corner ss --out build/convergence/reltol_tight
 
 clean:
 	rm -rf build

@@ -107,8 +107,8 @@ def lowest_flip_of(path, inverse):
 
 def main():
     corner = environment()
-    code, trips = trim_and_ramp(corner, ROOT)
-    trip_volts = trips["trimmed"] * corner["vdd"]
+    code, trips, _, _ = trim_and_ramp(corner, ROOT)
+    trip_volts = trips["trimmed"].level * corner["vdd"]
 
     log = ngspice(bank_deck(corner, trip_volts), corner["dir"], "bank")
     rise = max(printed(log, "rise_v"), 0.0)

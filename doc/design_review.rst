@@ -67,3 +67,83 @@ The architecture was reviewed before any design work by reviewers who had no par
      - The datasheet requires ``eval_clk`` while asleep and states that a stop leaves ``valid`` unguarded.
      - Retention case at ff with ``eval_clk`` stopped high and low 2 us into sleep.
      - no
+
+Review of the first circuit
+---------------------------
+
+The first circuit was reviewed once it worked at every corner on its schematic, by reading its netlists, benches and logic and by simulating the cases below. A proposed change to the evaluation window was reviewed in turn and set aside. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 24 8
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Exists
+   * - The margin bench calls a cell held while q - qb keeps its sign on a 20 mV/us ramp. At ff one cell kept the right sign for 35 us at VGND = 1.50 V and read wrong after waking, and at tt cells held 1 ms were lost from 1.40 V where the ramp found nothing.
+     - serious
+     - A flip is data not restored after a hold and a wake through the footer. The ramp brackets a search of held-and-woken levels with a fixed hold per corner.
+     - Margin bench by hold and wake, a unit test of the flip rule, a 1 ms hold outside CI.
+     - no
+   * - Trim widened the spread at ss (trimmed sigma 0.0052 VDD, untrimmed 0.0045), because the search truncated by half a step on average and the ramp read the trip on a 0.003 VDD grid locked to the tap.
+     - serious
+     - A test-mode unit lowers every tap by 0.4 to 0.6 of a step, so the search lands on the nearest tap. Its shorting switch is under 0.05 of a unit. The trip is read from the decisions of a 0.0005 VDD per period ramp.
+     - ``trim`` bench (``trip_vdd``, ``trip_untrimmed_vdd``, ``resolution_vdd``) and the ``trip_resolution`` row. Unit test recovering a threshold between decisions.
+     - yes
+   * - The gated bank and the detector drew more than the ungated bank at every corner, because the detector spent 2.55 pJ per evaluation and kept evaluating after the trip.
+     - serious
+     - Evaluations stop once ``above`` is set while asleep. The datasheet will give the longest ``eval_clk`` period and the break-even sleep time from the model.
+     - ``power`` bench at tt and ff (``energy_pj``, ``saving_pct``, ``breakeven_us``) and the ``stop_at_trip`` row. Logic testbench case.
+     - yes (model tables no)
+   * - The header gate was ratioed. With ``power`` low, ``fire`` high and the outputs not yet split, one PMOS fought a three-high NMOS stack and the gate sat between 0.30 and 0.72 V at sf.
+     - serious
+     - The pull-up is the dual of the pull-down.
+     - ``trim`` and ``tap_settling`` benches at sf.
+     - yes
+   * - The 5/5 NMOS gate filter sat near threshold at low codes, so the kick (0.0071 VDD at sf) changed with code and supply and was not trimmed out.
+     - serious
+     - A MIM filter, linear over the tap range, and a smaller input pair (1/0.35) so that the kick by the split stays inside 0.005 VDD.
+     - ``tap_settling`` bench at ss, fs and sf, codes 0, 16 and 31, and the ``kickback`` row on every trim run.
+     - yes
+   * - Proposed change: a self-timed 100 ns window with a floating ladder. The ladder shared charge onto the filter and left the node 0.13 to 0.17 VDD high, with an error that depended on history.
+     - serious
+     - Not adopted. Every evaluation starts from a discharged ladder and powers it for the whole high phase, in test and in use.
+     - ``trim`` bench driven from the logic cells, in test and in use.
+     - yes
+   * - The trim bench drove ``power`` and ``fire`` from coincident pulses, the retention bench always entered sleep 20 ns before a rising edge of ``eval_clk``, and ``sleep_q`` and ``test`` reached the ``arm`` flop unsynchronised.
+     - moderate
+     - Both cross into the ``eval_clk`` domain through two flops. The detector benches drive the detector from the synthesised logic cells, and the retention bench samples sleep 5 ns after a rising edge of ``eval_clk``.
+     - ``trim``, ``tap_settling`` and ``retention`` benches. Logic testbench cases.
+     - yes
+   * - A flip-by-wake search of 7 levels with 100 us holds over every pattern, sample and corner adds about 110 CPU-minutes.
+     - moderate
+     - The ramp brackets the search and the hold is fixed per corner. The long hold runs outside CI.
+     - CPU table in the notes and the CI wall time.
+     - no
+   * - At the default reltol of 1e-3 a tighter tolerance moved one ss sample's trip by 0.0085 VDD and changed its code.
+     - serious
+     - Detector benches run at a reltol where a tenfold tighter one moves no trip by more than 0.0005 VDD.
+     - Convergence run in the notes.
+     - yes
+   * - The sense node of the trim bench was the pin behind 1 kOhm with no bank, so the comparator's kick dipped it by up to 0.027 VDD.
+     - moderate
+     - The sense node carries a capacitor no larger than the bank's VGND capacitance, which a row checks at every corner.
+     - ``vgnd_load`` row. ``sense_kick_vdd`` printed by the trim bench.
+     - yes
+   * - The function rows never exercise the path from ``above`` to ``valid``. VGND stays below the tap for 20 us at tt, ss and sf, and at ff the bench wakes wherever ``valid`` falls.
+     - serious
+     - A whole-circuit run at every corner ramps VGND through the sense pin across the trip and reads every word back after the wake.
+     - ``sense_ramp`` bench.
+     - no
+   * - The first access after wake. A chip that counts one cycle from the ``sleep`` pin falling reads at the edge that samples it, with VGND near 0.5 VDD.
+     - serious
+     - ``en`` is ignored at the edge that samples ``sleep`` low and the first access comes at the next edge.
+     - Logic testbench access at that edge and one whole-circuit read there.
+     - no
+   * - fs at 1.62 V and 70 C was in no corner. The margin bench missed there by 42 to 63 mV over 5 samples.
+     - serious
+     - fs moves to 1.62 V and 70 C. The bank is mended until the margin holds there.
+     - ``retention_margin`` and ``function_corners`` at fs.
+     - fs in CI yes, margin met no

@@ -16,4 +16,6 @@ python3 scripts/logic_to_spice.py \
   --rtl rtl/bomret_logic.sv \
   --kit "$KIT_SPICE" \
   --spice build/logic/bomret_logic.spice \
-  --verilog build/logic/bomret_logic.v
+  --verilog build/logic/bomret_logic.v \
+  --cone power,fire,arm,shift,select \
+  --cone-spice build/logic/bomret_logic_cone.spice

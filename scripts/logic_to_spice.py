@@ -8,6 +8,7 @@ import re
 import sys
 
 SUPPLY = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
+OUTPUT_PINS = {"X", "Y", "Q", "Q_N"}
 
 
 def rtl_ports(path, module):
@@ -48,6 +49,41 @@ def kit_pins(path):
     return pins
 
 
+def write_spice(path, top, title, ports, instances, pins, spice_name):
+    with open(path, "w") as out:
+        out.write(f"* {title}\n")
+        out.write(f".subckt {top}")
+        for start in range(0, len(ports), 12):
+            out.write((" " if start == 0 else "\n+ ") + " ".join(ports[start:start + 12]))
+        out.write("\n+ vdd vss\n")
+        for name, kind, connections in instances:
+            nodes = [SUPPLY[pin] if pin in SUPPLY else spice_name[connections[pin][0]] for pin in pins[kind]]
+            out.write(f"X{name} {' '.join(nodes)} {kind}\n")
+        out.write(f".ends {top}\n")
+
+
+def cone(instances, outputs, ports):
+    """Instances in the fan-in cone of the named output ports, in netlist order."""
+    driver = {}
+    for index, (_, _, connections) in enumerate(instances):
+        for pin, bits in connections.items():
+            if pin in OUTPUT_PINS:
+                driver[bits[0]] = index
+    missing = [name for name in outputs if name not in ports or ports[name]["direction"] != "output"]
+    if missing:
+        sys.exit(f"no output port {', '.join(missing)} for the cone")
+    pending = [bit for name in outputs for bit in ports[name]["bits"]]
+    kept = set()
+    while pending:
+        bit = pending.pop()
+        index = driver.get(bit)
+        if index is None or index in kept:
+            continue
+        kept.add(index)
+        pending += [bits[0] for pin, bits in instances[index][2].items() if pin not in OUTPUT_PINS]
+    return [instance for index, instance in enumerate(instances) if index in kept]
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--json", required=True)
@@ -56,6 +92,8 @@ def main():
     parser.add_argument("--top", default="bomret_logic")
     parser.add_argument("--spice", required=True)
     parser.add_argument("--verilog", required=True)
+    parser.add_argument("--cone", help="comma-separated output ports whose fan-in cone is written alone")
+    parser.add_argument("--cone-spice", help="SPICE file of that cone, same ports, subcircuit TOP_cone")
     args = parser.parse_args()
 
     module = json.load(open(args.json))["modules"][args.top]
@@ -111,16 +149,13 @@ def main():
         instances.append((f"u{number}", kind, connections))
 
     # SPICE
-    with open(args.spice, "w") as out:
-        out.write(f"* {args.top} mapped to sky130_fd_sc_hd\n")
-        out.write(f".subckt {args.top}")
-        for start in range(0, len(spice_ports), 12):
-            out.write((" " if start == 0 else "\n+ ") + " ".join(spice_ports[start:start + 12]))
-        out.write("\n+ vdd vss\n")
-        for name, kind, connections in instances:
-            nodes = [SUPPLY[pin] if pin in SUPPLY else spice_name[connections[pin][0]] for pin in pins[kind]]
-            out.write(f"X{name} {' '.join(nodes)} {kind}\n")
-        out.write(f".ends {args.top}\n")
+    write_spice(args.spice, args.top, f"{args.top} mapped to sky130_fd_sc_hd",
+                spice_ports, instances, pins, spice_name)
+    if args.cone:
+        kept = cone(instances, [name for name in args.cone.split(",") if name], module["ports"])
+        write_spice(args.cone_spice, f"{args.top}_cone",
+                    f"fan-in cone of {args.cone} in {args.top}, written by scripts/logic_to_spice.py",
+                    spice_ports, kept, pins, spice_name)
 
     # VERILOG
     with open(args.verilog, "w") as out:

@@ -47,8 +47,8 @@ xtaps top n155 n156 n157 n158 n159 n160 n161 n162 n163 n164 n165 n166 n167 n168 
 * The ladder drives n93 through about 0.22 MOhm. A MIM capacitor holds it
 * against the comparator kickback with the same value at every code, where a
 * MOS gate near threshold at the low codes did not.
-* 12 x 12 um, near 0.3 pF, settles within the 500 ns power phase
-xcf n93 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* 11 x 11 um, near 0.25 pF, settles within the 500 ns power phase at ss
+xcf n93 vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
 * COMPARATOR AND LATCH
 xcomp vgnd n93 fire_d outp outn vdd vss comparator

@@ -33,3 +33,14 @@ def test_clock_is_parked_while_gated():
         assert edges == []
         rising = [when for when, value in schedule.levels["eval_clk"] if value and start <= when < end]
         assert len(rising) == 2
+
+
+def test_sleep_is_sampled_just_after_a_rising_edge_of_eval_clk():
+    schedule = plan.full([3e-6, 3e-6])
+    sleeps = [when for when, value in schedule.levels["sleep"] if value]
+    clock = [when for when, value in schedule.levels["clk"] if value]
+    evaluations = [when for when, value in schedule.levels["eval_clk"] if value]
+    for setup in sleeps:
+        sample = min(when for when in clock if when > setup)
+        latest = max(when for when in evaluations if when <= sample)
+        assert 0 < sample - latest <= 10e-9

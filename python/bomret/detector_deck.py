@@ -1,111 +1,123 @@
-from bomret.run import ngspice, printed
-from bomret.trip import trip_level
-from bomret.waveform import read_wrdata
+import os
 
-# evaluation phases as the logic makes them while armed: power for 500 ns, then fire
-DRIVE = """\
-.param vrun=1.8 code0=0 code1=0 code2=0 code3=0 code4=0
-.param vstart=0.9 vstop=0.9 tramp=1u
+from bomret.run import BenchError, ngspice, printed
+from bomret.trip import crossing_time, crossing_times, decided_trip, value_at
+from bomret.waveform import WaveformError, read_wrdata
+
+BLOCKS = ["build/logic/bomret_logic_cone.spice", "spice/detector.spice"]
+LOGIC_INPUTS = ["en", "we"] + [f"addr{k}" for k in range(6)] + [f"wdata{k}" for k in range(4)]
+
+# A tenfold tighter reltol moves no trip by more than 0.0005 VDD at this one (see doc/notes.md).
+RELTOL = os.environ.get("BOMRET_RELTOL", "1e-4")
+
+PERIOD = 1e-6
+FIRST_DECISION = 1.6e-6     # second rising edge of eval_clk arms, the falling edge decides
+RAMP_START = 1.0e-6
+COARSE_WINDOW = 0.045       # of vdd either side of the nominal tap
+COARSE_RATE = 0.006         # of vdd per evaluation period
+FINE_BELOW = 0.0045         # of vdd below the coarse trip
+FINE_ABOVE = 0.0045
+FINE_RATE = 0.0005
+SAVED = ["v(vgnd)", "v(fire)", "v(above)", "v(xdetector.n93)", "v(xdetector.outp)", "v(xdetector.outn)"]
+SEARCH_VDD = 1.8
+SEARCH_TEMP = 27
+
+FIXTURE = """\
+.param vrun=1.8 testmode=0 code0=0 code1=0 code2=0 code3=0 code4=0
+.param vstart=0.9 vstop=0.9 tstart=1u tramp=1u
 
 * SUPPLY
 Vdd vdd 0 {vrun}
 Vss vss 0 0
 
-* EVALUATION PHASES
-Varm arm_in 0 PWL(0 0 40n 0 41n {vrun})
-Vpower power_in 0 PULSE(0 {vrun} 50n 1n 1n 499n 1u)
-Vfire fire_in 0 PULSE(0 {vrun} 550n 1n 1n 499n 1u)
-Xarm arm_in vss vss vdd vdd arm sky130_fd_sc_hd__buf_2
-Xpower power_in vss vss vdd vdd power sky130_fd_sc_hd__buf_2
-Xfire fire_in vss vss vdd vdd fire sky130_fd_sc_hd__buf_2
-
-* TRIM CODE
-Vcode0 code0_in 0 {code0*vrun}
-Vcode1 code1_in 0 {code1*vrun}
-Vcode2 code2_in 0 {code2*vrun}
-Vcode3 code3_in 0 {code3*vrun}
-Vcode4 code4_in 0 {code4*vrun}
-Xcode0 code0_in vss vss vdd vdd sel0 sky130_fd_sc_hd__buf_1
-Xcode1 code1_in vss vss vdd vdd sel1 sky130_fd_sc_hd__buf_1
-Xcode2 code2_in vss vss vdd vdd sel2 sky130_fd_sc_hd__buf_1
-Xcode3 code3_in vss vss vdd vdd sel3 sky130_fd_sc_hd__buf_1
-Xcode4 code4_in vss vss vdd vdd sel4 sky130_fd_sc_hd__buf_1
+* PINS
+* One clk pulse samples sleep after reset; eval_clk rises at 0.1 us and every microsecond after.
+Vrst_n rst_n_in 0 PWL(0 0 20n 0 20.1n {vrun})
+Vclk clk_in 0 PWL(0 0 40n 0 40.1n {vrun} 50n {vrun} 50.1n 0)
+Vsleep sleep_in 0 {(1-testmode)*vrun}
+Vtest test_in 0 {testmode*vrun}
+Veval eval_in 0 PULSE(0 {vrun} 100n 0.1n 0.1n 499.9n 1u)
+Xdrive_rst_n rst_n_in vss vss vdd vdd rst_n sky130_fd_sc_hd__buf_2
+Xdrive_clk clk_in vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
+Xdrive_sleep sleep_in vss vss vdd vdd sleep sky130_fd_sc_hd__buf_2
+Xdrive_test test_in vss vss vdd vdd test sky130_fd_sc_hd__buf_2
+Xdrive_eval eval_in vss vss vdd vdd eval_clk sky130_fd_sc_hd__buf_2
+Xtie_low vss vss vss vdd vdd tie_low sky130_fd_sc_hd__buf_1
+{trim}
 
 * SENSE PIN
-* The tester forces the pin through 1 kOhm; the ramp uses the same path.
-Vsense sense_in 0 PWL(0 {vstart} {tramp} {vstop})
+* The tester's source drives the pin through 1 kOhm, the ramp uses the same path.
+Vsense sense_in 0 PWL(0 {vstart} {tstart} {vstart} {tstart+tramp} {vstop})
 Rsense sense_in vgnd 1k
 
-* DETECTOR AND LOAD
-Xdetector vgnd power fire arm sel0 sel1 sel2 sel3 sel4 above vdd vss detector
+* BANK LOAD
+* 22 x 22 um, near 0.98 pF, below the bank's own VGND capacitance at every corner (vgnd_load bench)
+Xbank_load vgnd vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* LOGIC AND DETECTOR
+Xlogic clk rst_n {tied} sleep tie_low eval_clk test trim0 trim1 trim2 trim3 trim4 above
++ tie_low tie_low tie_low tie_low row0 row1 row2 row3 col0 col1 col2 col3 din0 din1 din2 din3
++ pre_n wl_en we_en sa_en footer_on power fire arm shift sel0 sel1 sel2 sel3 sel4 valid
++ vdd vss bomret_logic_cone
+Xdetector vgnd power fire arm shift sel0 sel1 sel2 sel3 sel4 above vdd vss detector
 Xload above vss vss vdd vdd above_n sky130_fd_sc_hd__inv_1
 """
 
-# one evaluation with the pin forced to half the supply, bits kept most significant first
+TRIM = "\n".join(f"Vtrim{k} trim{k}_in 0 {{code{k}*vrun}}\n"
+                 f"Xdrive_trim{k} trim{k}_in vss vss vdd vdd trim{k} sky130_fd_sc_hd__buf_1" for k in range(5))
+
+SET_BITS = "\n".join(
+    f"let b{k} = floor(trial / {2 ** k}) - 2 * floor(trial / {2 ** (k + 1)})\n"
+    f"alterparam code{k} = $&b{k}" for k in range(5))
+
+# Each trial arms at the second rising edge, decides at 1.6 us and is read before the
+# next rising edge, whose high phase must clear the latch again.
 SEARCH = """\
 let code = 0
 let bit = 16
 let trials = 0
+let clear_failures = 0
 while trials lt 5
-  let trial = code + bit
+let trial = code + bit
 {bits}
-  alterparam vrun = 1.8
-  alterparam vstart = 0.9
-  alterparam vstop = 0.9
-  reset
-  option temp = 27
-  tran 5n 1.1u
-  meas tran above_end find v(above) at=1.05u
-  if above_end gt 0.9
-    let code = trial
-  end
-  let bit = bit / 2
-  let trials = trials + 1
+alterparam testmode = 1
+alterparam vrun = {vdd}
+alterparam vstart = {level}
+alterparam vstop = {level}
+reset
+option temp = {temp}
+tran 5n 2.3u
+meas tran above_read find v(above) at=2.05u
+meas tran above_cleared find v(above) at=2.3u
+if above_read gt {half}
+let code = trial
+end
+if above_cleared gt {half}
+let clear_failures = clear_failures + 1
+end
+let bit = bit / 2
+let trials = trials + 1
 end
 echo "trim_code = $&code"
+echo "test_clear_failures = $&clear_failures"
 """
 
-SET_BITS = "\n".join(
-    f"  let b{k} = floor(trial / {2 ** k}) - 2 * floor(trial / {2 ** (k + 1)})\n"
-    f"  alterparam code{k} = $&b{k}" for k in range(5))
 
-WINDOW = 0.045   # of vdd either side of the nominal tap
-RATE = 0.003     # of vdd per evaluation period
+def fixture():
+    return FIXTURE.replace("{trim}", TRIM).replace("{tied}", " ".join(["tie_low"] * len(LOGIC_INPUTS)))
 
 
-def ramp(name, vdd, temp, code_vector, wave_file):
-    """Control lines for a slow rising ramp on the sense pin with a code held."""
-    lines = [f"let trial = {code_vector}", SET_BITS.replace("  ", "")]
-    lines += [
-        f"let tap = 0.40 + 0.2 * trial / 31",
-        f"let vstart_{name} = {vdd} * (tap - {WINDOW})",
-        f"let vstop_{name} = {vdd} * (tap + {WINDOW})",
-        f"alterparam vrun = {vdd}",
-        f"alterparam vstart = $&vstart_{name}",
-        f"alterparam vstop = $&vstop_{name}",
-        f"alterparam tramp = {2 * WINDOW / RATE:.1f}u",
-        "reset",
-        f"option temp = {temp}",
-        f"tran 10n {2 * WINDOW / RATE:.1f}u",
-        f"wrdata {wave_file} v(vgnd) v(above)",
-    ]
-    return "\n".join(lines)
-
-
-def deck(title, header, netlist, root, body_control):
-    return "\n".join([
-        title,
-        f".include {header}",
-        f".include {netlist}",
-        f".include {root}/spice/detector.spice",
-        DRIVE,
-        ".options klu",
-        ".save v(vgnd) v(above)",
+def deck(title, corner, root, control, saved):
+    includes = [corner["header"], corner["netlist"]] + [root / block for block in BLOCKS]
+    return "\n".join([title] + [f".include {path}" for path in includes] + [
+        fixture(),
+        f".options klu reltol={RELTOL}",
+        ".save " + " ".join(saved),
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        body_control,
+        control,
         ".endc",
         ".end",
         "",
@@ -113,25 +125,101 @@ def deck(title, header, netlist, root, body_control):
 
 
 def search_control():
-    return SEARCH.format(bits=SET_BITS)
+    """Trim search at 1.80 V and 27 C with the pin forced to half the supply, most significant bit first."""
+    return SEARCH.format(bits=SET_BITS, vdd=SEARCH_VDD, level=SEARCH_VDD / 2, temp=SEARCH_TEMP,
+                         half=SEARCH_VDD / 2)
+
+
+def ramp_control(vdd, temp, code, bottom, periods, rate, wave_file):
+    """A rising ramp in use (asleep) with `code` held.
+
+    `code` and `bottom` (a share of vdd at the first decision) may be numbers or
+    control-language expressions. The ramp rises `rate` of vdd per period over
+    `periods` decisions.
+    """
+    lead = (FIRST_DECISION - RAMP_START) / PERIOD * rate
+    tramp = periods * PERIOD
+    return "\n".join([
+        f"let trial = {code}",
+        SET_BITS,
+        f"let vstart_ramp = {vdd} * ({bottom} - {lead})",
+        f"let vstop_ramp = {vdd} * ({bottom} - {lead} + {periods * rate})",
+        "alterparam testmode = 0",
+        f"alterparam vrun = {vdd}",
+        "alterparam vstart = $&vstart_ramp",
+        "alterparam vstop = $&vstop_ramp",
+        f"alterparam tstart = {RAMP_START * 1e6:.3f}u",
+        f"alterparam tramp = {tramp * 1e6:.3f}u",
+        "reset",
+        f"option temp = {temp}",
+        f"tran 10n {(RAMP_START + tramp + 0.9 * PERIOD) * 1e6:.3f}u",
+        f"wrdata {wave_file} {' '.join(SAVED)}",
+    ])
+
+
+def read_ramp(corner, name):
+    wave = read_wrdata(corner["dir"] / f"{name}.txt", SAVED)
+    trip = decided_trip(wave["time"], wave["v(vgnd)"], wave["v(fire)"], wave["v(above)"], corner["vdd"], "rise")
+    return trip, wave
+
+
+def kick(wave, node, decided, vdd):
+    """Largest move of `node` from a decision to the split of the comparator outputs, as a share of vdd.
+
+    Every decision up to `decided` counts. The split is where the outputs first
+    differ by half the supply.
+    """
+    time, level, fire = wave["time"], wave[node], wave["v(fire)"]
+    split = [abs(p - n) for p, n in zip(wave["v(xdetector.outp)"], wave["v(xdetector.outn)"])]
+    decisions = crossing_times(time, fire, vdd / 2, "rise")
+    if not decisions:
+        raise WaveformError("the record holds no decision")
+    worst = 0.0
+    for when in decisions:
+        if when > decided + 1e-9:
+            break
+        start = max(index for index, moment in enumerate(time) if moment <= when)
+        resolved = crossing_time(time[start:], split[start:], vdd / 2, "rise")
+        worst = max(worst, abs(value_at(time, level, when) - value_at(time, level, resolved)) / vdd)
+    return worst
 
 
 def trim_and_ramp(corner, root, untrimmed_code=None, name="trim"):
-    """Trim search at 1.80 V and 27 C, then slow ramps at the corner with the code held.
+    """Trim search at 1.80 V and 27 C, then coarse and fine rising ramps at the corner with the code held.
 
-    Returns the code and the trips (share of vdd) keyed "trimmed" and, when an
-    untrimmed code is given, "untrimmed".
+    Returns the code, the Trip of each ramp keyed "trimmed" and, when an untrimmed
+    code is given, "untrimmed", the fine records keyed likewise, and the number of
+    test-mode trials whose latch was not cleared by the next high phase.
     """
-    ramps = {"trimmed": "code"}
+    vdd, temp = corner["vdd"], corner["temp"]
+    codes = {"trimmed": "code"}
     if untrimmed_code is not None:
-        ramps["untrimmed"] = str(untrimmed_code)
-    control = [search_control()]
-    control += [ramp(label, corner["vdd"], corner["temp"], code, f"{label}.txt") for label, code in ramps.items()]
-    text = deck("trim search and slow ramp", corner["header"], corner["netlist"], root, "\n".join(control))
-    log = ngspice(text, corner["dir"], name)
+        codes["untrimmed"] = str(untrimmed_code)
 
-    trips = {}
-    for label in ramps:
-        wave = read_wrdata(corner["dir"] / f"{label}.txt", ["v(vgnd)", "v(above)"])
-        trips[label] = trip_level(wave["time"], wave["v(vgnd)"], wave["v(above)"], corner["vdd"], "rise")
-    return int(printed(log, "trim_code")), trips
+    control = [search_control()]
+    coarse_periods = round(2 * COARSE_WINDOW / COARSE_RATE)
+    for label, code in codes.items():
+        bottom = f"(0.40 + 0.2 * {code} / 31 - {COARSE_WINDOW})"
+        control.append(ramp_control(vdd, temp, code, bottom, coarse_periods, COARSE_RATE, f"{label}_coarse.txt"))
+    log = ngspice(deck("trim search and coarse ramps", corner, root, "\n".join(control), SAVED),
+                  corner["dir"], f"{name}_coarse")
+    code = int(printed(log, "trim_code"))
+    clear_failures = int(printed(log, "test_clear_failures"))
+    numbers = {"trimmed": code}
+    if untrimmed_code is not None:
+        numbers["untrimmed"] = untrimmed_code
+
+    control = []
+    for label, number in numbers.items():
+        coarse, _ = read_ramp(corner, f"{label}_coarse")
+        fine_periods = round((FINE_BELOW + FINE_ABOVE) / FINE_RATE)
+        control.append(ramp_control(vdd, temp, number, f"{coarse.level - FINE_BELOW:.6f}", fine_periods,
+                                    FINE_RATE, f"{label}_fine.txt"))
+    ngspice(deck("fine ramps", corner, root, "\n".join(control), SAVED), corner["dir"], f"{name}_fine")
+
+    trips, waves = {}, {}
+    for label in numbers:
+        trips[label], waves[label] = read_ramp(corner, f"{label}_fine")
+        if trips[label].resolution > FINE_RATE * 1.05:
+            raise BenchError(f"{label} ramp resolved the trip to {trips[label].resolution:.5f} VDD only")
+    return code, trips, waves, clear_failures

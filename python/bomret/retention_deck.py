@@ -1,9 +1,8 @@
-import math
-
 PERIOD = 20e-9
 EDGE = 100e-12
 GATED = 20e-6
 EVAL_PERIOD = 1e-6
+EVAL_LEAD = 5e-9        # eval_clk rises this long before the edge that samples sleep
 TRIM_CODE = 15          # where the search lands with no offset
 READ_BEFORE_EDGE = 0.5e-9
 
@@ -60,19 +59,24 @@ class Schedule:
         self.cycle(rst_n=1)
 
     def gate(self, duration):
-        """Asleep with clk parked low for `duration`, the evaluation clock running from a rising edge."""
+        """Asleep with clk parked low for `duration`.
+
+        The evaluation clock rises just before the edge that samples sleep, the
+        latest phase, so the synchroniser arms the detector one period later
+        than at any other phase.
+        """
         self.cycle(rst_n=1, validate=1)
-        self.cycle(rst_n=1, sleep=1)
+        sample = self.cycle(rst_n=1, sleep=1)
         start = self.time + PERIOD
         for pin in PINS:
             if pin not in ("clk", "eval_clk", "sleep", "rst_n") and not pin.startswith("trim"):
                 self.set(pin, 0, start - PERIOD / 2)
         end = start + duration
-        periods = math.ceil(duration / EVAL_PERIOD - 1e-6)
-        for k in range(periods):
-            edge = start + k * EVAL_PERIOD
+        edge = sample - EVAL_LEAD
+        while edge < end:
             self.set("eval_clk", 1, edge)
             self.set("eval_clk", 0, min(edge + EVAL_PERIOD / 2, end))
+            edge += EVAL_PERIOD
         self.set("sleep", 0, end)
         self.time = end
         self.gates.append((start, end))

@@ -1,0 +1,38 @@
+import pathlib
+import resource
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+
+from bomret import power_deck as plan                 # noqa: E402
+from bomret.run import BenchError, environment, ngspice, run_bench   # noqa: E402
+from bomret.waveform import read_wrdata               # noqa: E402
+
+BLOCKS = ["build/logic/bomret_logic.spice", "spice/array.spice", "spice/bank.spice", "spice/detector.spice"]
+TOP = ROOT / "spice/bomret.spice"
+ORDER = ["ungated_na", "energy_pj", "evaluations_averaged", "detector_standby_na", "trip_us",
+         "evaluations_after_trip", "detector_stopped_na", "gated_na", "gated_bank_na", "saving_pct",
+         "breakeven_us", "breakeven_never", "logic_na", "sense_end_mv"]
+
+
+def main():
+    corner = environment()
+    missing = [block for block in BLOCKS if not (ROOT / block).exists()]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} missing; run make build first")
+    includes = [corner["header"], corner["netlist"]] + [ROOT / block for block in BLOCKS]
+    steps, sleep_at, stop = plan.schedule()
+    ngspice(plan.deck(steps, stop, includes, TOP.read_text(), "power.txt"), corner["dir"], "power")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"power: ngspice used {used.ru_utime + used.ru_stime:.0f} s of CPU", file=sys.stderr)
+
+    wave = read_wrdata(corner["dir"] / "power.txt", plan.WAVE)
+    result = plan.figures(wave, corner["vdd"], sleep_at, stop)
+    for name in ORDER:
+        if name in result:
+            print(f"{name} = {result[name]:.6g}")
+
+
+if __name__ == "__main__":
+    run_bench("power", main)

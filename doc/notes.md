@@ -13,12 +13,18 @@ Each entry gives what failed, why, and what was changed.
 - **Port order after synthesis.** Yosys with `read_slang` does not keep the declared port order. The conversion to SPICE takes the order from the RTL and checks names, directions and widths against the mapped netlist.
 - **Operating point of the bistable array.** An operating point of the bank at a forced VGND, started from the stored pattern by `.nodeset`, needed over 3,000 iterations of gmin and source stepping, and about half the cells came out in the wrong state. The flip search therefore stays a transient ramp, which holds every state by continuity.
 - **Expression comparisons in ngspice.** In a `let` line, `>` and `<` are taken as output redirection and the deck stops with "ambiguous output redirect". The control blocks use `gt` and `lt`.
+- **Trim widened the spread.** The search kept the highest tap below the forced pin, so it truncated by half a step on average, and the trim ramp read the trip at the tap-locked points of a 0.003 VDD per period ramp. At ss the trimmed spread came out wider than the untrimmed one. In test mode one more ladder unit now lowers every tap by 0.4 to 0.6 of a step, so the search lands on the nearest tap, and the trip is read from the decisions of a fine ramp of 0.0005 VDD per period, midway between the last low and the first high decision.
+- **Kick against settling.** A 12 x 12 um MIM filter (0.3 pF) with the 1.5/0.5 input pair kicked the fixed node by 0.0051 VDD at tt, and at ss the node was still 0.0023 VDD short of its settled value at the decision for code 16 after 500 ns from a discharged ladder. The kick comes mostly from the pair's gate-source charge as the tail pulls the sources down, so the pair is now 1/0.35 and the filter 11 x 11 um (0.25 pF). The kick by the split is now 0.0018 to 0.0026 VDD and the worst settling error 0.0009 VDD (ss).
+- **The bank on the detector benches.** With the whole bank on the sense node, 3 us of the detector took 15 minutes of CPU, against 25 s without it, which rules it out for 75 trim runs. The bank also cut the sense-node kick from 0.015 to 0.0009 VDD, so its capacitance matters. The detector benches therefore carry a 22 x 22 um MIM capacitor on the sense node, and the `vgnd_load` row holds the bank's own VGND capacitance above it at every corner. The bank's leakage is left out of those benches. It flows through the tester's 1 kOhm, so at ff it would move the pin by about 0.2 mV (0.0001 VDD).
+- **Logic in the detector benches.** The whole synthesised logic made each Newton iteration of the detector transient four times slower. The build also writes the fan-in cone of `power`, `fire`, `arm`, `shift` and `select` (17 of the 44 cells), and the detector benches simulate that.
+- **Sample-to-sample ringing in the power bench.** With the trapezoidal method and a 10 ns step bound, the supply currents alternated from one time point to the next (2.5 uA on the idle detector supply at ff), which spoiled averages over short windows. The power bench uses Gear integration. Long-window averages moved by under 1%.
+- **Comparator noise at DC.** An operating point of the StrongARM with its clock high lands either decided, with no current, or at the balanced point with the pair starved into triode. Neither is the integration phase, so the noise bench holds both outputs at their mid-integration common mode through 100 Ohm loads.
+- **Enable pulse at the end of an access.** `wl_en` and `we_en` are made from clk and the registered enables, so at the rising edge that ends an access they pulse high for one clock-to-Q delay on the old row (1.43 V for 140 ps at tt in the logic's own ngspice run). The row decoder and the write drivers now AND each enable with a copy delayed by four long-channel inverters, which opens the wordline about 1.3 ns after `wl_en` at tt and keeps the pulse off every wordline and bitline. The cost is that row, column and data must settle within about 0.6 ns of the clock edge at ff.
+- **Periphery leakage at ff.** With 0.15 um PMOS in the periphery the gated bank drew 68% of its ungated current at ff, 70 C. The periphery PMOS are now 0.18 um long (0.67 against 32 nA/um), which brought the ratio to about 5%.
 
 ## Cell flip level
 
 At tt, ss and sf no cell of the mismatched array flipped before VGND reached VDD minus 10 mV, on a ramp of 20 mV/us. The low node of a cell is not held at VGND there. It sits a few hundred millivolts below it, because the pull-down turns off as its source rises while the drain junction to the substrate (vss) still leaks, so the cell keeps a differential of about 0.3 V. A forced operating point shows the same split. In that case the margin bench reports the top of the ramp as the flip level, which is a lower bound, and prints `flip_found = 0`. At ff the cells do flip, near 1.5 V with VDD at 1.98 V.
-- **Enable pulse at the end of an access.** `wl_en` and `we_en` are made from clk and the registered enables, so at the rising edge that ends an access they pulse high for one clock-to-Q delay on the old row (1.43 V for 140 ps at tt in the logic's own ngspice run). The row decoder and the write drivers now AND each enable with a copy delayed by four long-channel inverters, which opens the wordline about 1.3 ns after `wl_en` at tt and keeps the pulse off every wordline and bitline. The cost is that row, column and data must settle within about 0.6 ns of the clock edge at ff.
-- **Periphery leakage at ff.** With 0.15 um PMOS in the periphery the gated bank drew 68% of its ungated current at ff, 70 C. The periphery PMOS are now 0.18 um long (0.67 against 32 nA/um), which brought the ratio to about 5%.
 
 ## Run times
 
