@@ -107,7 +107,8 @@ def lowest_flip_of(path, inverse):
 
 def main():
     corner = environment()
-    code, trips, _, _ = trim_and_ramp(corner, ROOT)
+    # the coarse ramp's 0.006 VDD is fine enough for a margin of 100 mV
+    code, trips, _, _ = trim_and_ramp(corner, ROOT, fine=False)
     trip_volts = trips["trimmed"].level * corner["vdd"]
 
     log = ngspice(bank_deck(corner, trip_volts), corner["dir"], "bank")

@@ -8,7 +8,7 @@ BLOCKS = ["build/logic/bomret_logic_cone.spice", "spice/detector.spice"]
 LOGIC_INPUTS = ["en", "we"] + [f"addr{k}" for k in range(6)] + [f"wdata{k}" for k in range(4)]
 
 # A tenfold tighter reltol moves no trip by more than 0.0005 VDD at this one (see doc/notes.md).
-RELTOL = os.environ.get("BOMRET_RELTOL", "1e-4")
+RELTOL = os.environ.get("BOMRET_RELTOL", "1e-5")
 
 PERIOD = 1e-6
 FIRST_DECISION = 1.6e-6     # second rising edge of eval_clk arms, the falling edge decides
@@ -184,12 +184,13 @@ def kick(wave, node, decided, vdd):
     return worst
 
 
-def trim_and_ramp(corner, root, untrimmed_code=None, name="trim"):
+def trim_and_ramp(corner, root, untrimmed_code=None, name="trim", fine=True):
     """Trim search at 1.80 V and 27 C, then coarse and fine rising ramps at the corner with the code held.
 
     Returns the code, the Trip of each ramp keyed "trimmed" and, when an untrimmed
-    code is given, "untrimmed", the fine records keyed likewise, and the number of
-    test-mode trials whose latch was not cleared by the next high phase.
+    code is given, "untrimmed", the records keyed likewise, and the number of
+    test-mode trials whose latch was not cleared by the next high phase. Without
+    `fine` the coarse ramps give the trips.
     """
     vdd, temp = corner["vdd"], corner["temp"]
     codes = {"trimmed": "code"}
@@ -208,6 +209,11 @@ def trim_and_ramp(corner, root, untrimmed_code=None, name="trim"):
     numbers = {"trimmed": code}
     if untrimmed_code is not None:
         numbers["untrimmed"] = untrimmed_code
+    if not fine:
+        trips, waves = {}, {}
+        for label in numbers:
+            trips[label], waves[label] = read_ramp(corner, f"{label}_coarse")
+        return code, trips, waves, clear_failures
 
     control = []
     for label, number in numbers.items():

@@ -44,6 +44,14 @@ The retention margin at tt, ss, sf and fs is a lower bound, because no cell flip
 
 Rows that are not met or not built yet are listed with their reasons in `signoff/pending`, which CI prints.
 
+## Detector operation
+
+The detector evaluates once per period of `eval_clk` while the bank is asleep. `sleep` and `test` reach the `eval_clk` domain through two flops, so the detector arms at the second rising edge of `eval_clk` after the clk edge that samples `sleep`, and the first decision comes at most 2.5 us after that edge. VGND needs about 4.5 us to reach the trip at ff (power bench), so the first decision comes before the tap is crossed. In each period the header feeds the ladder for the high phase and the comparator decides at the falling edge. Once `above` is set while asleep, `power` and `fire` stay low until wake, because `valid` is already clear.
+
+In test mode the tester holds the sense pin at 0.90 V at 1.80 V and 27 C, and `above` is cleared in every high phase of `eval_clk`, so that each trial starts clear. One more ladder unit is switched in, which lowers every tap by 0.4 to 0.6 of a step, so a successive-approximation search that keeps each bit while `above` is set lands on the tap nearest to 0.50 VDD. The search still runs in the trim bench, not in the logic (see `signoff/pending`).
+
+The trim bench reads the trip from two slow rising ramps on the sense pin in use, with the code held. A coarse ramp of 0.006 VDD per period finds the trip, and a fine ramp of 0.0005 VDD per period around it gives the figure, taken midway between the sense level at the last decision that read low and at the first that read high. The step between those two decisions is printed as `trim.resolution_vdd`. The detector benches are driven from the synthesised logic cells that make `power`, `fire`, `arm`, `shift` and `select`, and the sense node carries a MIM capacitor that stands for the bank's VGND capacitance (the `vgnd_load` row keeps the bank's own capacitance above it). They run at a reltol of 1e-5, chosen by the convergence run in `doc/notes.md`.
+
 ## Ports
 
 | Port | Direction | Width | Function |
@@ -56,10 +64,10 @@ Rows that are not met or not built yet are listed with their reasons in `signoff
 | wdata, rdata | input, output | 4 | data; read data is valid before the rising edge that ends the read cycle |
 | sleep | input | 1 | 1 turns the footer off, sampled at clk; the first access is allowed one cycle after it falls |
 | validate | input | 1 | sampled at clk; sets `valid` once the whole bank has been written |
-| eval_clk | input | 1 | evaluation clock, 1 MHz, 50% duty; must run while asleep |
+| eval_clk | input | 1 | evaluation clock, 1 MHz, 50% duty; must run while asleep and in test mode, parked low otherwise |
 | valid | output | 1 | set by `validate`, cleared by reset or by a trip |
 | trim | input | 5 | trim code from production test |
-| test | input | 1 | test mode: footer off, evaluations armed |
+| test | input | 1 | test mode: footer off, the test-mode ladder unit switched in, evaluations armed with `above` cleared in every high phase of `eval_clk` |
 | sense | analog | 1 | VGND; left open in use, forced by the tester in test mode |
 
 The trim search outputs `code` and `done` are not built yet.

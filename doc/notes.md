@@ -26,6 +26,25 @@ Each entry gives what failed, why, and what was changed.
 
 At tt, ss and sf no cell of the mismatched array flipped before VGND reached VDD minus 10 mV, on a ramp of 20 mV/us. The low node of a cell is not held at VGND there. It sits a few hundred millivolts below it, because the pull-down turns off as its source rises while the drain junction to the substrate (vss) still leaks, so the cell keeps a differential of about 0.3 V. A forced operating point shows the same split. In that case the margin bench reports the top of the ramp as the flip level, which is a lower bound, and prints `flip_found = 0`. At ff the cells do flip, near 1.5 V with VDD at 1.98 V.
 
+## Solver tolerance of the detector benches
+
+The trim bench was run at ss over its 10 mismatch samples at three values of reltol (`make convergence` reruns the last two). Codes agreed in every run. Against 1e-5, a reltol of 1e-4 moved 17 of the 20 trips by one or two steps of the fine ramp, 4 of them by 0.0010 VDD, which is more than the 0.0005 VDD allowed. A reltol of 1e-6 moved none of the 20 trips read at 1e-5, so the detector benches run at 1e-5. A run at 1e-5 takes about 1.4 times the CPU of one at 1e-4.
+
+| Sample | Code | Trimmed, 1e-4 | Trimmed, 1e-5 | Trimmed, 1e-6 | Code 16, 1e-4 | Code 16, 1e-5 | Code 16, 1e-6 |
+|---|---|---|---|---|---|---|---|
+| 1 | 17 | 0.49492 | 0.49492 | 0.49492 | 0.48797 | 0.48897 | 0.48897 |
+| 2 | 17 | 0.49742 | 0.49692 | 0.49692 | 0.48997 | 0.49097 | 0.49097 |
+| 3 | 19 | 0.49533 | 0.49583 | 0.49583 | 0.47647 | 0.47747 | 0.47747 |
+| 4 | 18 | 0.49537 | 0.49487 | 0.49487 | 0.48147 | 0.48197 | 0.48197 |
+| 5 | 15 | 0.49602 | 0.49652 | 0.49652 | 0.50197 | 0.50247 | 0.50247 |
+| 6 | 16 | 0.49697 | 0.49697 | 0.49697 | 0.49697 | 0.49697 | 0.49697 |
+| 7 | 14 | 0.49657 | 0.49707 | 0.49707 | 0.50997 | 0.51047 | 0.51047 |
+| 8 | 18 | 0.49637 | 0.49687 | 0.49687 | 0.48397 | 0.48447 | 0.48447 |
+| 9 | 17 | 0.49592 | 0.49692 | 0.49692 | 0.48997 | 0.49047 | 0.49047 |
+| 10 | 16 | 0.49447 | 0.49497 | 0.49497 | 0.49447 | 0.49497 | 0.49497 |
+
+Every figure is in VDD, from `signoff sim signoff/bomret.toml trim --corner ss` with `BOMRET_RELTOL` set, on the revision that followed the MIM filter and the 1/0.35 input pair.
+
 ## Run times
 
 The whole of `.ci/run` on a clean clone of 0dbc01d took 1895 s of wall time on eight cores, with the five retention runs as the critical path.
