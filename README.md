@@ -46,7 +46,7 @@ Rows that are not met or not built yet are listed with their reasons in `signoff
 
 ## Detector operation
 
-The detector evaluates once per period of `eval_clk` while the bank is asleep. `sleep` and `test` reach the `eval_clk` domain through two flops, so the detector arms at the second rising edge of `eval_clk` after the clk edge that samples `sleep`, and the first decision comes at most 2.5 us after that edge. VGND needs about 4.5 us to reach the trip at ff (power bench), so the first decision comes before the tap is crossed. In each period the header feeds the ladder for the high phase and the comparator decides at the falling edge. Once `above` is set while asleep, `power` and `fire` stay low until wake, because `valid` is already clear.
+The detector evaluates once per period of `eval_clk` while the bank is asleep. `sleep` and `test` reach the `eval_clk` domain through two flops, so the detector arms at the second rising edge of `eval_clk` after the clk edge that samples `sleep`, and the first decision comes at most 2.5 us after that edge. The retention margin counts one period of VGND rise between the tap crossing and the decision that sees it, which holds as long as VGND crosses no earlier than one period before the first decision. At fs, where VGND rises fastest, the retention bench's probe saw it cross the trip 2.51 us after the sampling edge, 0.08 us before the first decision, so the latency still stays within one period there. At ff the crossing came about 4.5 us after the edge. In each period the header feeds the ladder for the high phase and the comparator decides at the falling edge. Once `above` is set while asleep, `power` and `fire` stay low until wake, because `valid` is already clear.
 
 In test mode the tester holds the sense pin at 0.90 V at 1.80 V and 27 C, and `above` is cleared in every high phase of `eval_clk`, so that each trial starts clear. One more ladder unit is switched in, which lowers every tap by 0.4 to 0.6 of a step, so a successive-approximation search that keeps each bit while `above` is set lands on the tap nearest to 0.50 VDD. The search still runs in the trim bench, not in the logic (see `signoff/pending`).
 
@@ -81,6 +81,7 @@ The project needs the SKY130 kit under `$PDK_ROOT`, ngspice, Yosys with `read_sl
 | `make` | builds the generated netlists and the synthesised logic, then runs the retention bench at tt and prints its figures |
 | `make test` | unit tests of the measurement code, and the logic testbench on the RTL and on the mapped netlist |
 | `make signoff` | `signoff run signoff/bomret.toml`, every bench at every corner |
+| `make convergence` | the trim bench at ss over its samples at the detector benches' reltol and at one ten times tighter |
 
 CI runs `.ci/run`, which installs what it needs, runs `make test` and then `signoff run` on each configuration in `signoff/`.
 
@@ -90,9 +91,9 @@ CI runs `.ci/run`, which installs what it needs, runs `make test` and then `sign
 |---|---|
 | `spice/` | one hand-written subcircuit per block, and the scripts that type out the array, the ladder and the tap trees |
 | `rtl/` | the logic in SystemVerilog |
-| `scripts/` | synthesis and conversion of the logic to a SPICE netlist of kit cells |
+| `scripts/` | synthesis and conversion of the logic to SPICE netlists of kit cells (the whole logic and the cone that drives the detector), and the trip spread table |
 | `benches/` | ngspice decks and command benches for every row |
-| `python/bomret/` | measurement code used by the benches (trip extractor, flip finder, search) |
+| `python/bomret/` | deck writers and measurement code used by the benches (trip extractor, kick, flip finder, noise and charge arithmetic) |
 | `tests/` | unit tests, the logic testbench and the cases they read |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design notes and the design review |
