@@ -4,9 +4,9 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
-from bomret.detector_deck import SAVED, SET_BITS, deck, kick   # noqa: E402
+from bomret.detector_deck import SAVED, SET_BITS, deck, header_gate, kick   # noqa: E402
 from bomret.run import environment, ngspice, printed, run_bench   # noqa: E402
-from bomret.trip import crossing_time, crossing_times, value_at      # noqa: E402
+from bomret.trip import crossing_times, value_at      # noqa: E402
 from bomret.waveform import read_wrdata               # noqa: E402
 
 CODES = (0, 16, 31)
@@ -57,20 +57,6 @@ def evaluations(corner):
             corner["dir"], "settling")
 
 
-def header_gate(wave, decisions, vdd):
-    """Highest header gate, as a share of vdd, from 0.5 ns after each decision to the comparator's split."""
-    time, gate = wave["time"], wave["v(xdetector.hdr_g)"]
-    split = [abs(p - n) for p, n in zip(wave["v(xdetector.outp)"], wave["v(xdetector.outn)"])]
-    worst = 0.0
-    for when in decisions:
-        start = max(index for index, moment in enumerate(time) if moment <= when)
-        resolved = crossing_time(time[start:], split[start:], vdd / 2, "rise")
-        window = [level for moment, level in zip(time, gate) if when + 0.5e-9 <= moment <= resolved]
-        window.append(value_at(time, gate, resolved))
-        worst = max(worst, max(window) / vdd)
-    return worst
-
-
 def main():
     corner = environment()
     vdd = corner["vdd"]
@@ -88,7 +74,7 @@ def main():
         moved = kick(wave, "v(xdetector.n93)", decisions[-1], vdd)
         print(f"settle_error_code{code}_vdd = {error:.5f}")
         print(f"kick_code{code}_vdd = {moved:.5f}")
-        gate = header_gate(wave, decisions, vdd)
+        gate = header_gate(wave, decisions[-1], vdd)
         print(f"header_gate_code{code}_vdd = {gate:.4f}")
         worst_error, worst_kick, worst_gate = max(worst_error, error), max(worst_kick, moved), max(worst_gate, gate)
     print(f"settle_error_vdd = {worst_error:.5f}")

@@ -5,13 +5,14 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
 from bomret.retention_deck import pattern_lines      # noqa: E402
-from bomret.run import environment, ngspice, printed, run_bench   # noqa: E402
+from bomret.run import BenchError, environment, ngspice, printed, run_bench   # noqa: E402
 
 BANK_INPUTS = ([f"row{k}" for k in range(4)] + [f"col{k}" for k in range(4)] + [f"din{k}" for k in range(4)]
                + ["pre_n", "wl_en", "we_en", "sa_en", "footer_on"])
 BANK_OUTPUTS = [f"rdata{k}" for k in range(4)] + [f"sa_done{k}" for k in range(4)]
 LOW, HIGH = 0.45, 0.55  # of vdd
 STEP_NS = 10
+CHECK = 0.03
 
 
 def deck(corner):
@@ -57,9 +58,11 @@ def deck(corner):
         f"let cap_ff = -1e15 * (bank_step - (bank_before + bank_after) / 2) / {slope:.6e}",
         f"let load_ff = -1e15 * load_step / {slope:.6e}",
         "let leak_na = 1e9 * bank_after",
+        "let model_ff = 1e15 * @c.xbank_load.c1[capacitance]",
         'echo "cap_ff = $&cap_ff"',
         'echo "load_ff = $&load_ff"',
         'echo "leak_na = $&leak_na"',
+        'echo "model_ff = $&model_ff"',
         ".endc",
         ".end",
         "",
@@ -71,6 +74,11 @@ def main():
     corner = environment()
     log = ngspice(deck(corner), corner["dir"], "vgnd_load")
     cap, load = printed(log, "cap_ff"), printed(log, "load_ff")
+
+    # The same step on the capacitor alone must give back its model value.
+    model = printed(log, "model_ff")
+    if abs(load / model - 1) > CHECK:
+        raise BenchError(f"the step reads {load:.1f} fF on a {model:.1f} fF capacitor")
     print(f"cap_ff = {cap:.1f}")
     print(f"load_ff = {load:.1f}")
     print(f"leak_na = {printed(log, 'leak_na'):.2f}")

@@ -1,26 +1,29 @@
 import pytest
 
-from bomret.detector_deck import kick, ramp_control
+from bomret.detector_deck import header_gate, kick, ramp_control
 from bomret.waveform import WaveformError
 
 VDD = 1.8
 
 
-def record(dips, split=True):
-    """Decisions at 1 us and 2 us; the node dips by dips[k] volts before the split 2 ns later."""
-    time, fire, node, outp, outn = [], [], [], [], []
-    for k, dip in enumerate(dips):
+def record(dips, split=True, gates=None):
+    """Decisions at 1 us and 2 us; the node dips by dips[k] volts and the header gate rises to gates[k] before the split 2 ns later."""
+    gates = gates or [0.0] * len(dips)
+    time, fire, node, outp, outn, gate = [], [], [], [], [], []
+    for k, (dip, rise) in enumerate(zip(dips, gates)):
         start = (k + 1) * 1e-6
         low = 1 if split else 0
         for offset, fired, moved, split_level in [(-10e-9, 0, 0, 0), (0, 0, 0, 0), (0.1e-9, 1, 0, 0),
-                                                  (1.9e-9, 1, dip, 0), (2e-9, 1, dip, low), (5e-9, 1, 0, low),
+                                                  (1.9e-9, 1, 1, 0), (2e-9, 1, 1, low), (5e-9, 1, 0, low),
                                                   (400e-9, 0, 0, 0)]:
             time.append(start + offset)
             fire.append(VDD * fired)
-            node.append(0.9 - moved)
+            node.append(0.9 - dip * moved)
             outp.append(VDD)
             outn.append(VDD * (1 - split_level))
-    return {"time": time, "v(fire)": fire, "v(n)": node, "v(xdetector.outp)": outp, "v(xdetector.outn)": outn}
+            gate.append(rise * moved)
+    return {"time": time, "v(fire)": fire, "v(n)": node, "v(xdetector.outp)": outp, "v(xdetector.outn)": outn,
+            "v(xdetector.hdr_g)": gate}
 
 
 def test_kick_is_the_move_by_the_split_in_vdd():
@@ -55,3 +58,14 @@ def test_ramp_reaches_its_levels_at_the_decisions():
     assert start == pytest.approx(0.49)
     assert "alterparam tramp = 18.000u" in lines
     assert any(line.startswith("tran 10n 19.900u") for line in lines)
+
+
+def test_header_gate_worst_in_vdd_in_either_order():
+    assert header_gate(record([0, 0], gates=[0.18, 0.36]), 2e-6, VDD) == pytest.approx(0.2, rel=1e-6)
+    assert header_gate(record([0, 0], gates=[0.36, 0.18]), 2e-6, VDD) == pytest.approx(0.2, rel=1e-6)
+
+
+def test_header_gate_after_the_split_is_left_out():
+    wave = record([0], gates=[0.0])
+    wave["v(xdetector.hdr_g)"][-2] = VDD
+    assert header_gate(wave, 1e-6, VDD) == pytest.approx(0.0)

@@ -163,24 +163,39 @@ def read_ramp(corner, name):
     return trip, wave
 
 
+def split_time(wave, when, vdd):
+    """First time after the decision at `when` that the comparator outputs differ by half the supply."""
+    time = wave["time"]
+    split = [abs(p - n) for p, n in zip(wave["v(xdetector.outp)"], wave["v(xdetector.outn)"])]
+    start = max(index for index, moment in enumerate(time) if moment <= when)
+    return crossing_time(time[start:], split[start:], vdd / 2, "rise")
+
+
+def decisions_up_to(wave, last, vdd):
+    found = [when for when in crossing_times(wave["time"], wave["v(fire)"], vdd / 2, "rise") if when <= last + 1e-9]
+    if not found:
+        raise WaveformError("the record holds no decision")
+    return found
+
+
 def kick(wave, node, decided, vdd):
     """Largest move of `node` from a decision to the split of the comparator outputs, as a share of vdd.
 
-    Every decision up to `decided` counts. The split is where the outputs first
-    differ by half the supply.
+    Every decision up to `decided` counts.
     """
-    time, level, fire = wave["time"], wave[node], wave["v(fire)"]
-    split = [abs(p - n) for p, n in zip(wave["v(xdetector.outp)"], wave["v(xdetector.outn)"])]
-    decisions = crossing_times(time, fire, vdd / 2, "rise")
-    if not decisions:
-        raise WaveformError("the record holds no decision")
+    time, level = wave["time"], wave[node]
+    return max(abs(value_at(time, level, when) - value_at(time, level, split_time(wave, when, vdd))) / vdd
+               for when in decisions_up_to(wave, decided, vdd))
+
+
+def header_gate(wave, decided, vdd, settle=0.5e-9):
+    """Highest header gate, as a share of vdd, from `settle` after each decision up to `decided` to the split."""
+    time, gate = wave["time"], wave["v(xdetector.hdr_g)"]
     worst = 0.0
-    for when in decisions:
-        if when > decided + 1e-9:
-            break
-        start = max(index for index, moment in enumerate(time) if moment <= when)
-        resolved = crossing_time(time[start:], split[start:], vdd / 2, "rise")
-        worst = max(worst, abs(value_at(time, level, when) - value_at(time, level, resolved)) / vdd)
+    for when in decisions_up_to(wave, decided, vdd):
+        resolved = split_time(wave, when, vdd)
+        window = [level for moment, level in zip(time, gate) if when + settle <= moment <= resolved]
+        worst = max([worst, value_at(time, gate, resolved) / vdd] + [level / vdd for level in window])
     return worst
 
 
