@@ -36,12 +36,17 @@ def settled_levels(corner):
     lines = ["fixed node with the header held on", f".include {corner['header']}", f".include {corner['netlist']}",
              f".include {ROOT}/spice/detector.spice", DC_FIXTURE, ".control", "set num_threads=1",
              f"alterparam vrun = {corner['vdd']}"]
+    # The whole ladder current runs through the shorting switch and through the unit above n93.
     for code in CODES:
         lines += [f"let trial = {code}", SET_BITS, "reset", "op", f"let node{code} = v(xdetector.n93)",
-                  f'echo "node{code} = $&node{code}"']
+                  f'echo "node{code} = $&node{code}"',
+                  f"let short{code} = (v(xdetector.head) - v(xdetector.top)) / "
+                  "(v(xdetector.xladder.n94) - v(xdetector.n93))",
+                  f'echo "short{code} = $&short{code}"']
     lines += [".endc", ".end", ""]
     log = ngspice("\n".join(lines), corner["dir"], "settled")
-    return {code: printed(log, f"node{code}") for code in CODES}
+    return ({code: printed(log, f"node{code}") for code in CODES},
+            max(printed(log, f"short{code}") for code in CODES))
 
 
 def evaluations(corner):
@@ -60,7 +65,8 @@ def evaluations(corner):
 def main():
     corner = environment()
     vdd = corner["vdd"]
-    settled = settled_levels(corner)
+    settled, short = settled_levels(corner)
+    print(f"short_ratio = {short:.4f}")
     evaluations(corner)
 
     worst_error, worst_kick, worst_gate = 0.0, 0.0, 0.0
