@@ -90,7 +90,7 @@ The first circuit was reviewed once it worked at every corner on its schematic, 
    * - Trim widened the spread at ss (trimmed sigma 0.0052 VDD, untrimmed 0.0045), because the search truncated by half a step on average and the ramp read the trip on a 0.003 VDD grid locked to the tap.
      - serious
      - A test-mode unit lowers every tap by 0.4 to 0.6 of a step, so the search lands on the nearest tap. Its shorting switch is under 0.05 of a unit. The trip is read from the decisions of a 0.0005 VDD per period ramp.
-     - ``trim`` bench (``trip_vdd``, ``trip_untrimmed_vdd``, ``resolution_vdd``) and the ``trip_resolution`` row. Unit test recovering a threshold between decisions.
+     - ``trim`` bench (``trip_vdd``, ``trip_untrimmed_vdd``, ``resolution_vdd``), the ``trip_resolution`` row and the ``test_unit_short`` row. Unit test recovering a threshold between decisions.
      - yes
    * - The gated bank and the detector drew more than the ungated bank at every corner, because the detector spent 2.55 pJ per evaluation and kept evaluating after the trip.
      - serious

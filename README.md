@@ -23,26 +23,68 @@ bomret is a hard macro for SKY130 microcontrollers. It holds a 256-bit SRAM bank
 
 ## Results
 
-Every figure below comes from the transistor schematic (the detector is not drawn yet), in one run of `.ci/run` on a clean clone of 0dbc01d with an empty HOME on 2026-12-24, which ran `signoff run signoff/bomret.toml` over every corner and sample (1895 s on eight cores). The verdict was SIGNOFF OPEN: every row that is built was met, and the rest are on the pending list.
+Every figure below comes from the transistor schematic (the detector is not drawn yet), in one run of `.ci/run` on a clean clone of 4bc5a8e with an empty HOME on 2026-12-25, which ran `signoff run signoff/bomret.toml` over every corner and sample (2809 s on eight cores). The verdict was SIGNOFF OPEN: every row that is built was met except the retention margin at fs, and the rest are on the pending list.
 
 | Row | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
 | function_typical | 0 bit errors | 0 (VGND 37 mV at wake, `valid` held) | tt | schematic | retention bench |
-| function_corners | 0 bit errors | 0 at every corner; at ff `valid` fell 4.5 us into gating and the bank was woken there | ss, ff, sf, fs | schematic | retention bench, one run a corner |
-| trip_trimmed | 0.47 to 0.53 VDD | 0.4865 to 0.5024 VDD (worst 0.4865, ss sample 7) | all five | schematic | trim bench, 10 samples a corner |
-| trip_untrimmed (reported) | | 0.4873 to 0.5050 VDD at code 16 | all five | schematic | trim bench, 10 samples a corner |
-| retention_margin | at least 100 mV | 356 mV worst (ff sample 3), 792 mV or more elsewhere | all five | schematic | margin bench, 5 samples a corner |
+| function_corners | 0 bit errors | 0 at every corner; at ff and fs `valid` fell 4.5 and 2.5 us into gating and the bank was woken there | ss, ff, sf, fs | schematic | retention bench, one run a corner |
+| trip_trimmed | 0.47 to 0.53 VDD | 0.4949 to 0.5024 VDD (worst 0.4949, ss sample 4) | all five | schematic | trim bench, 10 samples a corner |
+| trip_untrimmed (reported) | | 0.4770 to 0.5115 VDD at code 16 | all five | schematic | trim bench, 10 samples a corner |
+| retention_margin | at least 100 mV | missed at fs, -64.8 to -38.2 mV; 352.6 mV worst at ff, 802 mV or more at tt, ss and sf | all five | schematic | margin bench, 5 samples a corner |
 | wake | at most 20 ns | 0.50 ns | ss | schematic | wake bench |
 | standby | at most 50 nW | 0.63 nW | ff | schematic | standby bench |
-| mean_current | at most 2 uA | 1.42 uA (logic cells serving it 0.03 uA) | tt | schematic | evaluate bench |
+| mean_current | at most 2 uA | 1.47 uA | tt | schematic | evaluate bench |
 | gated_current (stretch) | at most 20% | 5.2% | ff | schematic | gated bench |
 | model_agreement | at most 10% | not built | tt, 70 C | model | |
 | logic_bench, trim_search_bench, logic_reset | 0 | not built | | | |
 | flow_routing, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | not built | | | |
 
-The retention margin at tt, ss, sf and fs is a lower bound, because no cell flipped before VGND reached VDD minus 10 mV (see `doc/notes.md`). Every row that names the extracted detector was met on its schematic, since the detector is not drawn yet. The evaluate bench also ran the case of `eval_clk` parked for 50 us before sleep, entering sleep in each phase of `eval_clk` with VGND at 0.1 VDD: `arm` stayed low until the next rising edge of `eval_clk` and `above` never rose.
+The project's own rows, from the same run:
 
-Rows that are not met or not built yet are listed with their reasons in `signoff/pending`, which CI prints.
+| Row | Limit | Value | Corner | Run |
+|---|---|---|---|---|
+| trip_resolution | at most 0.0005 VDD | 0.0005 VDD in every sample | all five, 10 samples | trim bench |
+| kickback | at most 0.005 VDD | 0.0017 to 0.0035 VDD (worst ff sample 3) | all five, 10 samples | trim bench |
+| trip_delay | at most 1010 ns | 1001.5 to 1006.0 ns (decision 1.5 to 6.0 ns) | all five, 10 samples | trim bench |
+| test_clear | 0 | 0 | all five, 10 samples | trim bench |
+| tap_settling | at most 0.002 VDD | 0.00093 VDD (ss), 0.00026 (sf), 0.00025 (fs) | ss, fs, sf | tap_settling bench |
+| tap_kick | at most 0.005 VDD | 0.0021 to 0.0029 VDD | ss, fs, sf | tap_settling bench |
+| header_gate | at most 0.1 VDD | 0.0109 VDD worst (fs) | ss, fs, sf | tap_settling bench |
+| test_unit_short | at most 0.05 of a unit | 0.036 to 0.041 | ss, fs, sf | tap_settling bench |
+| vgnd_load | at least 1 | 1.03 (ss) to 1.36 (ff) | all five | vgnd_load bench |
+| comparator_noise (estimate from .noise) | at most 0.004 VDD, 3 sigma | 0.0012 to 0.0016 VDD | all five | noise bench |
+| stop_at_trip | 0 | 0 evaluations after the trip | ff | power bench |
+| gating_saving (stretch) | at least 0% | -22022% at tt, 82.9% at ff | tt, ff | power bench |
+
+Trim narrows the spread of the trip at every corner (10 samples each, errors from 0.50 VDD, made by `scripts/trim_spread.py` from the run's values table):
+
+| Corner | Trimmed sigma | Trimmed worst error | Untrimmed sigma | Untrimmed worst error |
+|---|---|---|---|---|
+| tt | 0.0011 | -0.0030 | 0.0089 | -0.0190 |
+| ss | 0.0009 | -0.0051 | 0.0098 | -0.0225 |
+| ff | 0.0018 | -0.0029 | 0.0081 | -0.0165 |
+| sf | 0.0010 | -0.0051 | 0.0101 | -0.0230 |
+| fs | 0.0013 | -0.0024 | 0.0089 | -0.0185 |
+
+The retention margin at tt, ss and sf is a lower bound, because no cell flipped before VGND reached VDD minus 10 mV (see `doc/notes.md`). Every row that names the extracted detector was met on its schematic, since the detector is not drawn yet. The evaluate bench also ran the case of `eval_clk` parked for 50 us before sleep, entering sleep in each phase of `eval_clk` with VGND at 0.1 VDD: `arm` stayed low until the synchroniser released it and `above` never rose.
+
+## Power
+
+The detector spends most of the energy of a gated bank, so gating pays only where the bank leaks. The power bench runs the bank, the detector and the logic on supplies of their own, from a stored checkerboard, with sleep sampled just after a rising edge of `eval_clk` (same run as above).
+
+| Figure | tt | ff |
+|---|---|---|
+| bank awake, footer on, clk parked | 6.6 nA | 537 nA |
+| detector energy per evaluation | 2.63 pJ | 3.48 pJ |
+| detector with `eval_clk` parked | 0.23 nA | 0.31 nA |
+| trip after the sleep edge | none in 11 us (VGND 17 mV) | 4.48 us |
+| gated bank and detector | 1467 nA, evaluating | 92 nA, once the evaluations stopped |
+| saving against the bank awake | -22022% | 82.9% |
+| break-even sleep time | never while evaluating | 12.6 us |
+| logic cells, reported beside | 71 nA | 52 nA |
+
+At tt the bank leaks 6.6 nA, and a detector that evaluates once per microsecond draws 220 times as much, so gating a typical die costs power until VGND reaches the trip. The logic cells that serve the detector alone draw ten times the bank's leakage there. At ff the evaluations stop at the trip 4.5 us after gating, and the bank then saves 83% of its leakage. Note that the stopped current at ff falls as VGND keeps rising past the cells' flip level (1.63 V at the end of the run), so it describes a bank that the chip must wake, as `valid` has told it to. The longest `eval_clk` period that still keeps the margin, and the break-even time at each corner, will come from the model.
 
 ## Detector operation
 

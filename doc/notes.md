@@ -14,6 +14,7 @@ Each entry gives what failed, why, and what was changed.
 - **Operating point of the bistable array.** An operating point of the bank at a forced VGND, started from the stored pattern by `.nodeset`, needed over 3,000 iterations of gmin and source stepping, and about half the cells came out in the wrong state. The flip search therefore stays a transient ramp, which holds every state by continuity.
 - **Expression comparisons in ngspice.** In a `let` line, `>` and `<` are taken as output redirection and the deck stops with "ambiguous output redirect". The control blocks use `gt` and `lt`.
 - **Trim widened the spread.** The search kept the highest tap below the forced pin, so it truncated by half a step on average, and the trim ramp read the trip at the tap-locked points of a 0.003 VDD per period ramp. At ss the trimmed spread came out wider than the untrimmed one. In test mode one more ladder unit now lowers every tap by 0.4 to 0.6 of a step, so the search lands on the nearest tap, and the trip is read from the decisions of a fine ramp of 0.0005 VDD per period, midway between the last low and the first high decision.
+- **Shorting switch of the test-mode unit.** The first switch, a 12/0.15 PMOS, measured 350 Ohm at ss, 1.62 V, 0 C, which is 0.056 of a ladder unit there, against 0.05 allowed. It is now 16/0.15, at 0.040 of a unit at ss and 0.041 at sf, and the `test_unit_short` row reads the ratio in the detector at every run.
 - **Kick against settling.** A 12 x 12 um MIM filter (0.3 pF) with the 1.5/0.5 input pair kicked the fixed node by 0.0051 VDD at tt, and at ss the node was still 0.0023 VDD short of its settled value at the decision for code 16 after 500 ns from a discharged ladder. The kick comes mostly from the pair's gate-source charge as the tail pulls the sources down, so the pair is now 1/0.35 and the filter 11 x 11 um (0.25 pF). The kick by the split is now 0.0018 to 0.0026 VDD and the worst settling error 0.0009 VDD (ss).
 - **The bank on the detector benches.** With the whole bank on the sense node, 3 us of the detector took 15 minutes of CPU, against 25 s without it, which rules it out for 75 trim runs. The bank also cut the sense-node kick from 0.015 to 0.0009 VDD, so its capacitance matters. The detector benches therefore carry a 22 x 22 um MIM capacitor on the sense node, and the `vgnd_load` row holds the bank's own VGND capacitance above it at every corner. The bank's leakage is left out of those benches. It flows through the tester's 1 kOhm, so at ff it would move the pin by about 0.2 mV (0.0001 VDD).
 - **Logic in the detector benches.** The whole synthesised logic made each Newton iteration of the detector transient four times slower. The build also writes the fan-in cone of `power`, `fire`, `arm`, `shift` and `select` (17 of the 44 cells), and the detector benches simulate that.
@@ -43,24 +44,23 @@ The trim bench was run at ss over its 10 mismatch samples at three values of rel
 | 9 | 17 | 0.49592 | 0.49692 | 0.49692 | 0.48997 | 0.49047 | 0.49047 |
 | 10 | 16 | 0.49447 | 0.49497 | 0.49497 | 0.49447 | 0.49497 | 0.49497 |
 
-Every figure is in VDD, from `signoff sim signoff/bomret.toml trim --corner ss` with `BOMRET_RELTOL` set, on the revision that followed the MIM filter and the 1/0.35 input pair.
+Every figure is in VDD, from `signoff sim signoff/bomret.toml trim --corner ss` with `BOMRET_RELTOL` set, on the circuit of a99986e, before the shorting switch of the test-mode unit was widened from 12 to 16 um.
 
 ## Run times
 
-The whole of `.ci/run` on a clean clone of 0dbc01d took 1895 s of wall time on eight cores, with the five retention runs as the critical path.
+The whole of `.ci/run` on a clean clone of 4bc5a8e took 2809 s of wall time on eight cores, with the five retention runs as the critical path. Each figure below is the time from a run's start to its last output in that CI run, with up to eight runs sharing the cores, so the figures are upper bounds.
 
+| Bench | Minutes per run | Runs in CI | CPU minutes in CI |
+|---|---|---|---|
+| retention | 30 to 38 | 5 | 176 |
+| trim | 1.8 to 3.0 | 50 | 118 |
+| margin | 1.7 to 2.3 | 25 | 49 |
+| power | 2.2 to 3.0 | 2 | 5 |
+| evaluate | 3.4 | 1 | 3 |
+| vgnd_load | 0.4 | 5 | 2 |
+| tap_settling | 0.4 to 0.5 | 3 | 1 |
+| noise | 0.1 | 5 | 1 |
+| standby, wake, gated | 0.4 to 0.8 | 3 | 2 |
+| build and unit tests | | 1 | 0.5 |
 
-Each bench was timed once with `signoff sim signoff/bomret.toml BENCH --corner CORNER` on this revision, on one thread per ngspice run, while other runs shared the eight cores, so the figures are upper bounds. CI runs every corner and sample, which gives the CPU time below.
-
-| Bench | Corner of the timed run | CPU minutes per run | Runs in CI | CPU minutes in CI |
-|---|---|---|---|---|
-| retention | tt (ff with its probe: 34) | 25 | 5 | 150 |
-| trim | tt, nominal die | 0.5 | 50 | 25 |
-| margin | tt, nominal die | 1.4 | 25 | 35 |
-| evaluate | tt | 3.6 | 1 | 4 |
-| standby | ff | 0.8 | 1 | 1 |
-| wake | ss | 0.5 | 1 | 0.5 |
-| gated | ff | 0.8 | 1 | 1 |
-| build and unit tests | | 0.5 | 1 | 0.5 |
-
-The total is about 215 CPU minutes against the 150 of the plan. The retention runs dominate, because 256 clock cycles of the whole circuit take about 4 s each, and one retention run (25 to 34 minutes) is the shortest possible CI on any number of cores. On two cores the whole CI would take about 110 minutes, close to the 120-minute limit, so the retention run is the first to shorten.
+The total is about 357 CPU minutes. The trim bench grew from 0.5 to about 2.4 minutes a run, because it now drives the detector from the logic cells, reads the trip from a fine ramp of 0.0005 VDD per period and runs at a reltol of 1e-5. CI missed its aim of 30 minutes by 17 minutes. On two cores the same work would take about three hours, past the 120-minute limit, so the retention run and the trim ramps are the first to shorten.
