@@ -26,7 +26,8 @@ Xdrive_arm vss vss vss vdd vdd arm sky130_fd_sc_hd__buf_2
 Xdrive_shift vss vss vss vdd vdd shift sky130_fd_sc_hd__buf_2
 """ + "\n".join(f"Vtrim{k} trim{k}_in 0 {{code{k}*vrun}}\n"
                 f"Xdrive_trim{k} trim{k}_in vss vss vdd vdd sel{k} sky130_fd_sc_hd__buf_1" for k in range(5)) + """
-Vsense vgnd 0 {0.45*vrun}
+Vsense sense_in 0 {0.45*vrun}
+Rsense sense_in vgnd 1k
 Xdetector vgnd power fire arm shift sel0 sel1 sel2 sel3 sel4 above vdd vss detector
 Xload above vss vss vdd vdd above_n sky130_fd_sc_hd__inv_1
 """
