@@ -6,11 +6,12 @@ from bomret.waveform import read_wrdata
 BOLTZMANN = 1.380649e-23   # J/K
 ZERO_CELSIUS = 273.15      # K
 
+# Spectra from ngspice are densities in V/sqrt(Hz), and every integral here is of their square.
+
 # the whole-circuit vectors of an ngspice noise plot, not one device's
 TOTALS = ("frequency", "onoise_spectrum", "inoise_spectrum")
 
 
-# Spectra from ngspice are densities in V/sqrt(Hz); every integral here is of their square.
 class NoiseError(ValueError):
     pass
 

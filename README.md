@@ -77,7 +77,7 @@ The detector spends most of the energy of a gated bank, so gating pays only wher
 |---|---|---|
 | bank awake, footer on, clk parked | 6.6 nA | 537 nA |
 | detector energy per evaluation | 2.63 pJ | 3.48 pJ |
-| detector with `eval_clk` parked | 0.23 nA | 0.31 nA |
+| detector disarmed while the bank is awake | 0.23 nA | 0.31 nA |
 | trip after the sleep edge | none in 11 us (VGND 17 mV) | 4.48 us |
 | gated bank and detector | 1467 nA, evaluating | 92 nA, once the evaluations stopped |
 | saving against the bank awake | -22022% | 82.9% |
