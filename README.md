@@ -23,7 +23,7 @@ bomret is a hard macro for SKY130 microcontrollers. It holds a 256-bit SRAM bank
 
 ## Results
 
-Every figure below comes from the transistor schematic (the detector is not drawn yet), in one run of `.ci/run` on a clean clone of 4bc5a8e with an empty HOME on 2026-12-25, which ran `signoff run signoff/bomret.toml` over every corner and sample (2809 s on eight cores). The verdict was SIGNOFF OPEN: every row that is built was met except the retention margin at fs, and the rest are on the pending list.
+Every figure below comes from the transistor schematic (the detector is not drawn yet), in one run of `.ci/run` on a clean clone of d9ae053 with an empty HOME on 2026-12-25, which ran `signoff run signoff/bomret.toml` over every corner and sample (2924 s on eight cores). An earlier run on 4bc5a8e, whose circuits and benches differ only in the source impedance of the tap-settling operating point, gave every figure the same. The verdict was SIGNOFF OPEN: every row that is built was met except the retention margin at fs, and the rest are on the pending list.
 
 | Row | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|

@@ -48,7 +48,7 @@ Every figure is in VDD, from `signoff sim signoff/bomret.toml trim --corner ss` 
 
 ## Run times
 
-The whole of `.ci/run` on a clean clone of 4bc5a8e took 2809 s of wall time on eight cores, with the five retention runs as the critical path. Each figure below is the time from a run's start to its last output in that CI run, with up to eight runs sharing the cores, so the figures are upper bounds.
+The whole of `.ci/run` on a clean clone of 4bc5a8e took 2809 s of wall time on eight cores, and on d9ae053 2924 s, with the five retention runs as the critical path. Each figure below is the time from a run's start to its last output in the run on 4bc5a8e, with up to eight runs sharing the cores, so the figures are upper bounds.
 
 | Bench | Minutes per run | Runs in CI | CPU minutes in CI |
 |---|---|---|---|
