@@ -2,7 +2,7 @@ import pathlib
 
 import pytest
 
-from bomret.trip import crossing_time, decided_trip
+from bomret.trip import crossing_time, crossing_times, decided_trip, index_at
 from bomret.waveform import WaveformError, read_wrdata
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -84,3 +84,17 @@ def test_empty_waveform_fails(tmp_path):
     empty.write_text("")
     with pytest.raises(WaveformError):
         read_wrdata(empty, ["v(sense)"])
+
+
+def test_first_crossing_and_every_crossing_agree():
+    time, signal = [0.0, 1.0, 2.0, 3.0, 4.0], [0.0, 2.0, 0.0, 2.0, 0.0]
+    assert crossing_times(time, signal, 1.0, "rise") == pytest.approx([0.5, 2.5])
+    assert crossing_times(time, signal, 1.0, "rise", after=1.0) == pytest.approx([2.5])
+    assert crossing_time(time, signal, 1.0, "fall") == pytest.approx(1.5)
+
+
+def test_index_at_is_the_last_sample_not_after():
+    time = [0.0, 1.0, 2.0, 3.0]
+    assert [index_at(time, when) for when in (0.0, 0.5, 1.0, 2.9, 3.0)] == [0, 0, 1, 2, 3]
+    with pytest.raises(WaveformError):
+        index_at(time, 3.5)

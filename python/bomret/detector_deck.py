@@ -1,7 +1,7 @@
 import os
 
 from bomret.run import BenchError, ngspice, printed
-from bomret.trip import crossing_time, crossing_times, decided_trip, value_at
+from bomret.trip import crossing_time, crossing_times, decided_trip, index_at, value_at
 from bomret.waveform import WaveformError, read_wrdata
 
 BLOCKS = ["build/logic/bomret_logic_cone.spice", "spice/detector.spice"]
@@ -165,10 +165,10 @@ def read_ramp(corner, name):
 
 def split_time(wave, when, vdd):
     """First time after the decision at `when` that the comparator outputs differ by half the supply."""
-    time = wave["time"]
-    split = [abs(p - n) for p, n in zip(wave["v(xdetector.outp)"], wave["v(xdetector.outn)"])]
-    start = max(index for index, moment in enumerate(time) if moment <= when)
-    return crossing_time(time[start:], split[start:], vdd / 2, "rise")
+    time, outp, outn = wave["time"], wave["v(xdetector.outp)"], wave["v(xdetector.outn)"]
+    start = index_at(time, when)
+    split = [abs(p - n) for p, n in zip(outp[start:], outn[start:])]
+    return crossing_time(time[start:], split, vdd / 2, "rise")
 
 
 def decisions_up_to(wave, last, vdd):

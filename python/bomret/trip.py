@@ -9,26 +9,32 @@ def crossing_time(time, signal, level, edge):
     `edge` is "rise" or "fall". The crossing is linearly interpolated between
     samples. No crossing in that direction raises WaveformError.
     """
-    found = crossing_times(time, signal, level, edge)
-    if not found:
-        raise WaveformError(f"signal never crosses {level:g} on a {edge} edge")
-    return found[0]
+    for when in _crossings(time, signal, level, edge):
+        return when
+    raise WaveformError(f"signal never crosses {level:g} on a {edge} edge")
 
 
 def crossing_times(time, signal, level, edge, after=None):
     """Every crossing of `level` by `signal` in direction `edge` later than `after`, interpolated."""
+    return [when for when in _crossings(time, signal, level, edge) if after is None or when > after]
+
+
+def _crossings(time, signal, level, edge):
     if edge not in ("rise", "fall"):
         raise ValueError(f"edge must be rise or fall, not {edge!r}")
     if len(time) != len(signal) or len(time) < 2:
         raise WaveformError("time and signal differ in length or are too short")
-    found = []
     for k in range(1, len(signal)):
         before, now = signal[k - 1], signal[k]
         if before < level <= now if edge == "rise" else before > level >= now:
-            when = time[k - 1] + (level - before) / (now - before) * (time[k] - time[k - 1])
-            if after is None or when > after:
-                found.append(when)
-    return found
+            yield time[k - 1] + (level - before) / (now - before) * (time[k] - time[k - 1])
+
+
+def index_at(time, when):
+    """Index of the last sample at or before `when`, which must lie inside the record."""
+    if not time[0] <= when <= time[-1]:
+        raise WaveformError(f"time {when:g} lies outside the record")
+    return bisect.bisect_right(time, when) - 1
 
 
 def value_at(time, signal, when):
@@ -76,7 +82,7 @@ def decided_trip(time, sense, fire, above, vdd, edge="rise", read_after=400e-9):
             high = value_at(time, sense, decisions[k])
             delay = None
             if not before:
-                start = max(index for index, when in enumerate(time) if when <= decisions[k])
+                start = index_at(time, decisions[k])
                 delay = crossing_time(time[start:], above[start:], half, "rise") - decisions[k]
             return Trip((low + high) / 2 / vdd, abs(high - low) / vdd, decisions[k], delay)
     raise WaveformError(f"no decision changed the output on a {edge} ramp")
