@@ -5,7 +5,8 @@
 xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * INPUT PAIR
-* 0.35 um2 per side, small so that the kick from its gate charge stays inside 0.005 VDD; the offset is trimmed
+* 0.35 um2 per side, small so that its gate charge kicks the tap by under 0.005 VDD
+* and the larger offset is trimmed
 xinp xn inp tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * matched to xinp
 xinn xp inn tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
