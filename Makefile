@@ -2,10 +2,11 @@ PYTHON ?= python3
 CORNER ?= tt
 TIGHT_RELTOL ?= 1e-6
 
-GENERATED = spice/array.spice spice/ladder.spice spice/tap_select.spice
+BANK_STATE = benches/bank_state_ic.spice benches/bank_state_save.spice benches/bank_state_check.ctl
+GENERATED = spice/array.spice spice/ladder.spice spice/tap_select.spice $(BANK_STATE)
 LOGIC = build/logic/bomret_logic.spice build/logic/bomret_logic_cone.spice
 
-.PHONY: all build logic test signoff convergence clean
+.PHONY: all build logic test signoff convergence long_hold clean
 
 all: build
 	signoff sim signoff/bomret.toml retention --corner $(CORNER)
@@ -26,6 +27,9 @@ spice/ladder.spice: spice/gen_ladder.py
 spice/tap_select.spice: spice/gen_tap_select.py
 	$(PYTHON) spice/gen_tap_select.py
 
+$(BANK_STATE) &: benches/gen_bank_state.py python/bomret/retention_deck.py
+	$(PYTHON) benches/gen_bank_state.py
+
 test: build
 	$(PYTHON) -m pytest -q
 	bash scripts/test_logic.sh gates
@@ -37,6 +41,11 @@ signoff: build
 convergence: build
 	signoff sim signoff/bomret.toml trim --corner ss --out build/convergence/reltol_default
 	BOMRET_RELTOL=$(TIGHT_RELTOL) signoff sim signoff/bomret.toml trim --corner ss --out build/convergence/reltol_tight
+
+# Margin bench at tt and ff with every level held 1 ms instead of 10 us.
+long_hold: build
+	BOMRET_HOLD_US=1000 signoff sim signoff/bomret.toml margin --corner tt --samples 0 --out build/long_hold/tt
+	BOMRET_HOLD_US=1000 signoff sim signoff/bomret.toml margin --corner ff --samples 0 --out build/long_hold/ff
 
 clean:
 	rm -rf build

@@ -37,6 +37,8 @@ module bomret_logic (
   logic       sleep_q;
   logic       validate_q;
 
+  // en is dropped at the edge that samples sleep low, since the footer only
+  // starts to turn on after that edge. The first access comes one edge later.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       en_q       <= 1'b0;
@@ -46,7 +48,7 @@ module bomret_logic (
       sleep_q    <= 1'b0;
       validate_q <= 1'b0;
     end else begin
-      en_q       <= en;
+      en_q       <= en & ~sleep_q;
       we_q       <= we;
       addr_q     <= addr;
       wdata_q    <= wdata;

@@ -11,6 +11,7 @@ def junctions(width):
 
 
 def tree(lines, kind, root, leaf, model, width, length, body, reason):
+    lines.append(f"* {reason}")
     # MSB switches sit at the root, LSB switches at the ladder
     for level in range(BITS):
         bit = BITS - 1 - level
@@ -21,7 +22,6 @@ def tree(lines, kind, root, leaf, model, width, length, body, reason):
                 child = leaf(branch) if level == BITS - 1 else f"{kind}{level + 1}_{branch}"
                 on_high = value == 1 if kind == "b" else value == 0
                 gate = f"sel{bit}" if on_high else f"sel{bit}_b"
-                lines.append(f"* {reason}")
                 lines.append(f"xm{kind}{level}_{branch} {parent} {gate} {child} {body} "
                              f"{model} w={width} l={length} {junctions(width)}")
 
@@ -35,11 +35,10 @@ def main():
 
     lines.append("")
     lines.append("* SELECT COMPLEMENTS")
+    lines.append("* long channel, static and idle")
     for bit in range(BITS):
-        lines.append("* long channel, static and idle")
         lines.append(f"xip{bit} sel{bit}_b sel{bit} vdd vdd sky130_fd_pr__pfet_01v8 "
                      f"w=0.42 l=0.5 {junctions(0.42)}")
-        lines.append("* long channel, static and idle")
         lines.append(f"xin{bit} sel{bit}_b sel{bit} vss vss sky130_fd_pr__nfet_01v8 "
                      f"w=0.42 l=0.5 {junctions(0.42)}")
 

@@ -1,61 +1,107 @@
 import pytest
 
-from bomret.retention import first_flip, lowest_flip
+from bomret.retention import first_lost_level, flip_bracket, refined_levels
 from bomret.waveform import WaveformError
 
-SWEEP = [0.1 * k for k in range(11)]
+# HELD AND WOKEN
+# Two held levels, each read 50 ns after its wake: 0 to 10 us held, wake at 10 us,
+# read at 10.05 us; 11 to 21 us held, wake at 21 us, read at 21.05 us.
+TIME = [0.0, 5e-6, 10e-6, 10.05e-6, 11e-6, 16e-6, 21e-6, 21.05e-6]
+CHECKS = [10.05e-6, 21.05e-6]
+LEVELS = [0.8, 0.9]
 
 
-def holding(stored, flip_index=None):
-    """Node voltages of a cell that holds `stored` until sweep point flip_index."""
+def woken(stored, hold_sign, restored_values):
+    """q and qb of a cell: its sign through each hold, then its value after each wake."""
+    sign = 1 if stored else -1
     q, qb = [], []
-    for k in range(len(SWEEP)):
-        value = stored if flip_index is None or k < flip_index else 1 - stored
-        q.append(1.8 if value else 0.0)
-        qb.append(0.0 if value else 1.8)
+    for held, after in zip(hold_sign, restored_values):
+        for _ in range(3):
+            q.append(0.9 + sign * held * 0.01)
+            qb.append(0.9 - sign * held * 0.01)
+        q.append(1.8 if after else 0.0)
+        qb.append(0.0 if after else 1.8)
     return q, qb
 
 
-def test_flip_of_a_one_is_interpolated():
-    q, qb = holding(1, flip_index=6)
-    assert first_flip(SWEEP, q, qb, 1) == pytest.approx(0.55)
+def test_right_sign_but_wrong_restored_value_is_a_flip():
+    cells = {"a": (*woken(1, [1, 1], [1, 0]), 1)}
+    assert first_lost_level(LEVELS, CHECKS, TIME, cells, 0.9) == (1, "a")
 
 
-def test_flip_of_a_zero_is_interpolated():
-    q, qb = holding(0, flip_index=3)
-    assert first_flip(SWEEP, q, qb, 0) == pytest.approx(0.25)
+def test_wrong_sign_while_held_but_restored_is_no_flip():
+    cells = {"a": (*woken(0, [-1, -1], [0, 0]), 0)}
+    assert first_lost_level(LEVELS, CHECKS, TIME, cells, 0.9) == (None, None)
 
 
-def test_cell_that_holds_never_flips():
-    q, qb = holding(1)
-    assert first_flip(SWEEP, q, qb, 1) is None
+def test_weak_restore_is_a_flip():
+    q, qb = woken(1, [1, 1], [1, 1])
+    q[3], qb[3] = 1.0, 0.8
+    assert first_lost_level(LEVELS, CHECKS, TIME, {"a": (q, qb, 1)}, 0.9) == (0, "a")
 
 
-def test_wrong_stored_value_fails():
-    q, qb = holding(1)
-    with pytest.raises(WaveformError):
-        first_flip(SWEEP, q, qb, 0)
-
-
-@pytest.mark.parametrize("order", [("early", "late"), ("late", "early")])
-def test_lowest_is_picked_in_either_order(order):
-    made = {"early": (*holding(1, flip_index=2), 1), "late": (*holding(0, flip_index=8), 0)}
+@pytest.mark.parametrize("order", [("low", "high"), ("high", "low")])
+def test_lowest_lost_level_in_either_order(order):
+    made = {"low": (*woken(0, [1, 1], [1, 1]), 0), "high": (*woken(1, [1, 1], [1, 0]), 1)}
     cells = {name: made[name] for name in order}
-    level, which = lowest_flip(SWEEP, cells)
-    assert which == "early"
-    assert level == pytest.approx(0.15)
+    assert first_lost_level(LEVELS, CHECKS, TIME, cells, 0.9) == (0, "low")
 
 
-def test_no_flip_anywhere():
-    assert lowest_flip(SWEEP, {"a": (*holding(1), 1)}) == (None, None)
-
-
-def test_length_mismatch_fails():
-    q, qb = holding(1)
+def test_levels_out_of_order_fail():
+    cells = {"a": (*woken(1, [1, 1], [1, 1]), 1)}
     with pytest.raises(WaveformError):
-        first_flip(SWEEP[:-1], q, qb, 1)
+        first_lost_level([0.9, 0.8], CHECKS, TIME, cells, 0.9)
 
 
-def test_no_cells_fails():
+def test_missing_check_time_fails():
+    cells = {"a": (*woken(1, [1, 1], [1, 1]), 1)}
     with pytest.raises(WaveformError):
-        lowest_flip(SWEEP, {})
+        first_lost_level(LEVELS, CHECKS[:1], TIME, cells, 0.9)
+
+
+def test_check_outside_the_record_fails():
+    cells = {"a": (*woken(1, [1, 1], [1, 1]), 1)}
+    with pytest.raises(WaveformError):
+        first_lost_level(LEVELS, [10.05e-6, 30e-6], TIME, cells, 0.9)
+
+
+def test_short_record_fails():
+    q, qb = woken(1, [1, 1], [1, 1])
+    with pytest.raises(WaveformError):
+        first_lost_level(LEVELS, CHECKS, TIME, {"a": (q[:-1], qb, 1)}, 0.9)
+
+
+# FLIP LEVEL FROM THE TESTED LEVELS
+def test_fine_levels_split_the_lost_coarse_step():
+    assert refined_levels(0.8, [1.0, 1.2, 1.4], 1, 3) == pytest.approx([1.05, 1.10, 1.15])
+
+
+def test_fine_levels_below_the_first_coarse_level_start_at_the_floor():
+    assert refined_levels(0.8, [1.0, 1.2], 0, 1) == pytest.approx([0.9])
+
+
+def test_fine_levels_of_a_missing_coarse_level_fail():
+    with pytest.raises(WaveformError):
+        refined_levels(0.8, [1.0, 1.2], 2, 3)
+
+
+@pytest.mark.parametrize("tested", [[1.0, 1.2, 1.05, 1.1], [1.1, 1.05, 1.2, 1.0]])
+def test_flip_lies_midway_below_the_lowest_lost_level(tested):
+    flip, resolution = flip_bracket(tested, 1.1, 0.8)
+    assert flip == pytest.approx(1.075)
+    assert resolution == pytest.approx(0.025)
+
+
+def test_flip_below_every_tested_level_uses_the_floor():
+    flip, resolution = flip_bracket([0.9, 1.0], 0.9, 0.8)
+    assert flip == pytest.approx(0.85)
+    assert resolution == pytest.approx(0.05)
+
+
+def test_nothing_lost_gives_no_flip():
+    assert flip_bracket([0.9, 1.0], None, 0.8) == (None, None)
+
+
+def test_lost_level_that_was_not_tested_fails():
+    with pytest.raises(WaveformError):
+        flip_bracket([0.9, 1.0], 0.95, 0.8)

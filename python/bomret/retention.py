@@ -1,36 +1,57 @@
+from bomret.trip import value_at
 from bomret.waveform import WaveformError
 
 
-def first_flip(sweep, q, qb, stored):
-    """Sweep value at which a cell first holds the opposite of `stored`, or None.
-
-    The crossing of q - qb through zero is interpolated between sweep points.
-    """
-    if not (len(sweep) == len(q) == len(qb)) or len(sweep) < 2:
-        raise WaveformError("sweep and cell nodes differ in length or are too short")
-    sign = 1.0 if stored else -1.0
-    previous = sign * (q[0] - qb[0])
-    if previous <= 0:
-        raise WaveformError("cell does not hold its stored value at the start of the sweep")
-    for k in range(1, len(sweep)):
-        held = sign * (q[k] - qb[k])
-        if held <= 0:
-            share = previous / (previous - held)
-            return sweep[k - 1] + share * (sweep[k] - sweep[k - 1])
-        previous = held
-    return None
+def restored(q, qb, stored, swing):
+    """True when a woken cell holds `stored` with its nodes at least `swing` apart."""
+    held = (q - qb) if stored else (qb - q)
+    return held >= swing
 
 
-def lowest_flip(sweep, cells):
-    """Lowest flip level over `cells`, a dict of name -> (q, qb, stored).
+def first_lost_level(levels, checks, time, cells, swing):
+    """Lowest held level after whose wake some cell does not hold its stored value.
 
-    Returns (level, name); (None, None) when no cell flips within the sweep.
+    The cells are read at `checks`, one time after the wake from each level of
+    `levels`. `cells` maps a name to (q, qb, stored) recorded against `time`.
+    Only the reading after the wake counts, whatever the sign during the hold.
+    Returns (index, name) of the lowest such level, or (None, None) when every
+    wake restores every cell.
     """
     if not cells:
         raise WaveformError("no cells to judge")
-    lowest, which = None, None
-    for name, (q, qb, stored) in cells.items():
-        level = first_flip(sweep, q, qb, stored)
-        if level is not None and (lowest is None or level < lowest):
-            lowest, which = level, name
-    return lowest, which
+    if not levels or len(checks) != len(levels):
+        raise WaveformError(f"{len(levels)} held levels against {len(checks)} check times")
+    if any(later <= earlier for earlier, later in zip(levels, levels[1:])):
+        raise WaveformError("held levels do not rise")
+    for name, (q, qb, _) in cells.items():
+        if not len(q) == len(qb) == len(time):
+            raise WaveformError(f"cell {name} and the time record differ in length")
+    for index, when in enumerate(checks):
+        for name, (q, qb, stored) in cells.items():
+            if not restored(value_at(time, q, when), value_at(time, qb, when), stored, swing):
+                return index, name
+    return None, None
+
+
+def refined_levels(floor, coarse, first, count):
+    """`count` levels spaced evenly inside the coarse step below coarse[first]."""
+    if not 0 <= first < len(coarse):
+        raise WaveformError(f"no coarse level {first}")
+    low = coarse[first - 1] if first else floor
+    step = (coarse[first] - low) / (count + 1)
+    return [low + step * (k + 1) for k in range(count)]
+
+
+def flip_bracket(tested, lowest_lost, floor):
+    """Flip level midway between the lowest lost level and the highest level below it
+    that every wake restored (or `floor` where none was tested), and half that gap.
+    Returns (None, None) when no level was lost."""
+    if lowest_lost is None:
+        return None, None
+    if lowest_lost not in tested:
+        raise WaveformError(f"lost level {lowest_lost} was not among the tested levels")
+    below = [level for level in tested if level < lowest_lost]
+    low = max(below) if below else floor
+    if low >= lowest_lost:
+        raise WaveformError("lost level lies at or below the floor")
+    return (low + lowest_lost) / 2, (lowest_lost - low) / 2

@@ -286,17 +286,23 @@ module tb_bomret_logic;
     #200;
 
     // Wake
+    // A read presented at the edge that samples sleep low must be dropped.
     sleep = 1'b0;
+    en = 1'b1;
+    addr = 6'd5;
     clk_run = 1'b1;
     high_phase();
+    en = 1'b0;
     check(!arm && !power && !fire, "arm clears at once on wake");
     above = 1'b0;
     check(footer_on, "footer on after wake");
-    check_quiet("first cycle after wake");
+    check_quiet("access at the edge that samples sleep low");
     low_phase();
+    check_quiet("access at the edge that samples sleep low, low phase");
     eval_edge(1'b1);
     check(!arm && !power, "arm stays low awake");
     eval_edge(1'b0);
+    access(1'b0, 6'd5, 4'h0, 1'b1);
 
     // Partial refill
     access(1'b1, 6'd0, 4'hf, 1'b1);

@@ -104,7 +104,7 @@ The trim bench reads the trip from two slow rising ramps on the sense pin in use
 | en, we | input | 1 | access and write enable, sampled at the rising edge of clk |
 | addr | input | 6 | word address, [5:2] row, [1:0] column |
 | wdata, rdata | input, output | 4 | data; read data is valid before the rising edge that ends the read cycle |
-| sleep | input | 1 | 1 turns the footer off, sampled at clk; the first access is allowed one cycle after it falls |
+| sleep | input | 1 | 1 turns the footer off, sampled at the rising edge of clk. The footer turns on after the edge that samples it low, and an access presented at that edge is dropped. The first access may come at the next rising edge |
 | validate | input | 1 | sampled at clk; sets `valid` once the whole bank has been written |
 | eval_clk | input | 1 | evaluation clock, 1 MHz, 50% duty; must run while asleep and in test mode, parked low otherwise |
 | valid | output | 1 | set by `validate`, cleared by reset or by a trip |

@@ -25,7 +25,14 @@ Each entry gives what failed, why, and what was changed.
 
 ## Cell flip level
 
-At tt, ss and sf no cell of the mismatched array flipped before VGND reached VDD minus 10 mV, on a ramp of 20 mV/us. The low node of a cell is not held at VGND there. It sits a few hundred millivolts below it, because the pull-down turns off as its source rises while the drain junction to the substrate (vss) still leaks, so the cell keeps a differential of about 0.3 V. A forced operating point shows the same split. In that case the margin bench reports the top of the ramp as the flip level, which is a lower bound, and prints `flip_found = 0`. At ff the cells do flip, near 1.5 V with VDD at 1.98 V.
+A cell has flipped when a wake does not restore it. The margin bench forces VGND through a relay to a level, holds it for 10 us with the footer off, opens the relay, turns the footer on, and reads every cell 50 ns later. A cell whose nodes are not at least VDD/2 apart the right way round is lost. The flip level is the lowest held level after which any cell is lost, in either the checkerboard or its inverse. Five coarse levels run from the trimmed trip up to VDD minus 10 mV, and five fine levels split the lowest coarse step that lost a cell. The figure is taken midway between the lowest lost level and the next level below it, and half that gap is printed as `flip_resolution_mv`. Where no wake up to VDD minus 10 mV lost a cell, that level is reported as a lower bound with `flip_found = 0`.
+
+The sign of q - qb on a ramp is not a flip, and it can err either way:
+
+- At tt a single cell (typical models, 27 C) with VGND ramped to VDD minus 10 mV over 70 us still had q - qb at 0.36 V, and 0.29 V after a further 1 ms there. The low node stops following VGND once the pull-down's gate-source voltage falls below its threshold, which more than 1.4 V of source-body bias raises. Every device on the node is then off, so the node floats about 0.3 V below VGND and drifts up over milliseconds. A copy of the cell with zero junction areas held the same way, so the drain junction plays no part. Such a cell keeps the right sign for as long as a ramp lasts and can still come back wrong after a long hold.
+- At fs on a nominal die a ramp of 50 mV/us first turned a cell's sign at 1.271 V, while a wake lost cells from 1.134 V held for 10 us and restored every cell from 1.089 V.
+
+The wake needs a bounded time step. With no limit, every cell of the nominal die at fs read wrong after a wake from 1.089 V. With breakpoints every 20, 100 or 200 ps over the first 5 to 10 ns of the wake, every cell came back from 1.089 V and cells were lost from 1.134 V, so the bench places one every 200 ps over the first 5 ns.
 
 ## Solver tolerance of the detector benches
 
