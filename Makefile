@@ -6,7 +6,7 @@ BANK_STATE = benches/bank_state_ic.spice benches/bank_state_save.spice benches/b
 GENERATED = spice/array.spice spice/ladder.spice spice/tap_select.spice $(BANK_STATE)
 LOGIC = build/logic/bomret_logic.spice build/logic/bomret_logic_cone.spice
 
-.PHONY: all build logic test signoff convergence long_hold clean
+.PHONY: all build logic test signoff convergence long_hold crossings clean
 
 all: build
 	signoff sim signoff/bomret.toml retention --corner $(CORNER)
@@ -42,10 +42,14 @@ convergence: build
 	signoff sim signoff/bomret.toml trim --corner ss --out build/convergence/reltol_default
 	BOMRET_RELTOL=$(TIGHT_RELTOL) signoff sim signoff/bomret.toml trim --corner ss --out build/convergence/reltol_tight
 
+# Shortest bench of each block at the corner crossings, outside CI.
+crossings: build
+	$(PYTHON) crossings/run.py
+
 # Margin bench at tt and ff with every level held 1 ms instead of 10 us.
 long_hold: build
-	BOMRET_HOLD_US=1000 signoff sim signoff/bomret.toml margin --corner tt --samples 0 --out build/long_hold/tt
-	BOMRET_HOLD_US=1000 signoff sim signoff/bomret.toml margin --corner ff --samples 0 --out build/long_hold/ff
+	BOMRET_HOLD_US=1000 signoff sim crossings/long_hold.toml margin --corner tt --samples 0 --out build/long_hold/tt
+	BOMRET_HOLD_US=1000 signoff sim crossings/long_hold.toml margin --corner ff --samples 0 --out build/long_hold/ff
 
 clean:
 	rm -rf build

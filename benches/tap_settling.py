@@ -10,7 +10,7 @@ from bomret.trip import crossing_times, value_at      # noqa: E402
 from bomret.waveform import read_wrdata               # noqa: E402
 
 CODES = (0, 16, 31)
-BELOW_TAP = 0.01        # of vdd, so that no evaluation trips and stops the next
+BELOW_TAP = 0.01        # of vdd below the settled tap, so that no evaluation trips and stops the next
 EVALUATIONS = 3
 PROBED = SAVED + ["v(xdetector.hdr_g)"]
 
@@ -50,11 +50,11 @@ def settled_levels(corner):
             max(printed(log, f"short{code}") for code in CODES))
 
 
-def evaluations(corner):
+def evaluations(corner, settled):
     vdd = corner["vdd"]
     control = []
     for code in CODES:
-        level = vdd * (0.40 + 0.2 * code / 31 - BELOW_TAP)
+        level = settled[code] - BELOW_TAP * vdd
         control += [f"let trial = {code}", SET_BITS, "alterparam testmode = 0", f"alterparam vrun = {vdd}",
                     f"alterparam vstart = {level:.5f}", f"alterparam vstop = {level:.5f}", "reset",
                     f"option temp = {corner['temp']}", f"tran 5n {EVALUATIONS + 0.7}u",
@@ -68,7 +68,7 @@ def main():
     vdd = corner["vdd"]
     settled, short = settled_levels(corner)
     print(f"short_ratio = {short:.4f}")
-    evaluations(corner)
+    evaluations(corner, settled)
 
     worst_error, worst_kick, worst_gate = 0.0, 0.0, 0.0
     for code in CODES:

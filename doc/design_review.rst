@@ -30,8 +30,8 @@ The architecture was reviewed before any design work by reviewers who had no par
    * - One rising edge of clk fired the sense amplifiers, started precharge, dropped the wordline and changed the column. At ff the equaliser collapses the bitlines faster than a StrongARM resolves at ss.
      - serious
      - The rising edge starts the access, the falling edge drops the wordline and fires the amplifiers, and precharge starts from the amplifiers' own done signals.
-     - Read bench at ff and ss timing amplifier split against precharge start and column change.
-     - no
+     - ``read_timing`` bench at ff and ss, timing each amplifier's ``sa_done`` against precharge start and column change (``read_split``, ``read_dataline``, ``read_burst_errors`` and ``read_burst_cells`` rows).
+     - yes
    * - Model at tt, 70 C. A single exponential fitted to the saturation voltage and the initial slope misses by 10 to 45% mid-rise, and VGND may saturate below the trip.
      - serious
      - The model integrates dV/dt = r(V) from an operating point and short transients at three or more levels. The margin's rise is measured from VGND started at the trip.
@@ -41,7 +41,7 @@ The architecture was reviewed before any design work by reviewers who had no par
      - serious
      - ``above`` clears ``valid`` directly, so the latency is at most one period plus the comparator and latch delay.
      - ``margin`` bench (rise over one period from the trip). Trim bench delay from tap crossing to ``above``.
-     - margin yes, delay no
+     - yes
    * - The trip budget took half a step for the search, counted noise once and left out node settling. Added up it exceeded 0.03 VDD.
      - serious
      - Budget rewritten with signs, -0.0275 and +0.022 VDD, with offset drift held to 0.008 VDD.
@@ -84,9 +84,9 @@ The first circuit was reviewed once it worked at every corner on its schematic, 
      - Exists
    * - The margin bench calls a cell held while q - qb keeps its sign on a 20 mV/us ramp. At ff one cell kept the right sign for 35 us at VGND = 1.50 V and read wrong after waking, and at tt cells held 1 ms were lost from 1.40 V where the ramp found nothing.
      - serious
-     - A flip is data not restored after a hold and a wake through the footer. The ramp brackets a search of held-and-woken levels with a fixed hold per corner.
-     - Margin bench by hold and wake, a unit test of the flip rule, a 1 ms hold outside CI.
-     - no
+     - A flip is data not restored after a hold and a wake through the footer. Five coarse held levels from the trip to VDD minus 10 mV bracket the flip, and five fine levels split the lowest step that lost a cell. The hold is 10 us at every corner. A ramp was dropped as the bracket, because its sign change at fs came 180 mV above the level a wake lost.
+     - ``margin`` bench by hold and wake, unit tests of the flip rule (a right sign but a wrong value after the wake is a flip), and ``make long_hold`` with 1 ms holds at tt and ff outside CI.
+     - yes
    * - Trim widened the spread at ss (trimmed sigma 0.0052 VDD, untrimmed 0.0045), because the search truncated by half a step on average and the ramp read the trip on a 0.003 VDD grid locked to the tap.
      - serious
      - A test-mode unit lowers every tap by 0.4 to 0.6 of a step, so the search lands on the nearest tap. Its shorting switch is under 0.05 of a unit. The trip is read from the decisions of a 0.0005 VDD per period ramp.
@@ -139,11 +139,11 @@ The first circuit was reviewed once it worked at every corner on its schematic, 
      - no
    * - The first access after wake. A chip that counts one cycle from the ``sleep`` pin falling reads at the edge that samples it, with VGND near 0.5 VDD.
      - serious
-     - ``en`` is ignored at the edge that samples ``sleep`` low and the first access comes at the next edge.
+     - ``en`` is ignored at the edge that samples ``sleep`` low and the first access comes at the next edge. The README's port table says so.
      - Logic testbench access at that edge and one whole-circuit read there.
      - no
    * - fs at 1.62 V and 70 C was in no corner. The margin bench missed there by 42 to 63 mV over 5 samples.
      - serious
      - fs moves to 1.62 V and 70 C. The bank is mended until the margin holds there.
-     - ``retention_margin`` and ``function_corners`` at fs.
-     - fs in CI yes, margin met no
+     - ``retention_margin`` and ``function_corners`` at fs. A reservoir of about 12 pF of NMOS gate on VGND cuts the rise in one period from 0.256 to 0.029 V there.
+     - yes

@@ -27,7 +27,7 @@ class Schedule:
         self.reads = []
         self.gates = []
         for k in range(5):
-            self.set(f"trim{k}", (TRIM_CODE >> k) & 1, 0.0)
+            self.levels[f"trim{k}"] = [(0.0, (TRIM_CODE >> k) & 1)]
 
     def set(self, pin, value, when):
         if self.levels[pin][-1][1] != value:
@@ -101,16 +101,8 @@ def full(gates):
     return schedule
 
 
-def probe():
-    """Reset, validate and 20 us asleep, with the cells started in the pattern instead of written."""
-    schedule = Schedule()
-    schedule.reset()
-    schedule.gate(GATED)
-    return schedule
-
-
 def pwl(levels):
-    points = ["0 0"]
+    points = ["0 {vdd}" if levels[0][1] else "0 0"]
     for when, value in levels[1:]:
         level = "{vdd}" if value else "0"
         before = "0" if value else "{vdd}"
@@ -118,7 +110,7 @@ def pwl(levels):
     return " ".join(points)
 
 
-def circuit(schedule, includes):
+def circuit(schedule, includes, wake_on_trip=False):
     lines = [f".include {path}" for path in includes]
     lines += [
         "",
@@ -129,9 +121,29 @@ def circuit(schedule, includes):
         "* PINS",
         "* Every pin is driven by a buffer from an edge source, as a standard cell would drive it.",
     ]
+    chip = ("sleep", "clk") if wake_on_trip else ()
     for pin in PINS:
-        lines.append(f"V{pin} {pin}_in 0 PWL({pwl(schedule.levels[pin])})")
+        source = f"{pin}_plan" if pin in chip else f"{pin}_in"
+        lines.append(f"V{pin} {source} 0 PWL({pwl(schedule.levels[pin])})")
         lines.append(f"Xdrive_{pin} {pin}_in vss vss vdd vdd {pin} sky130_fd_sc_hd__buf_2")
+    if wake_on_trip:
+        # The window opens half a period after the edge that samples sleep, once valid has settled.
+        window = [(0.0, 0)]
+        for start, end in schedule.gates:
+            window += [(start - PERIOD / 2, 1), (end, 0)]
+        lines += [
+            "",
+            "* CHIP WAKE",
+            "* The chip wakes the bank once valid falls while it is gated: sleep drops at once and",
+            "* clk runs on the 50 MHz grid until the footer is on again.",
+            f"Vwindow window 0 PWL({pwl(window)})",
+            f"Vfree free 0 PULSE(0 {{vdd}} 0 {EDGE * 1e9:.3f}n {EDGE * 1e9:.3f}n {(PERIOD / 2 - EDGE) * 1e9:.3f}n "
+            f"{PERIOD * 1e9:.3f}n)",
+            "* Steps are smoothed over about 10 mV to keep the solver's steps reasonable.",
+            "Bwake wake 0 V = (1 + tanh((v(window) - {vdd}/2) / 0.01)) * (1 + tanh(({vdd}/2 - v(valid)) / 0.01)) / 4",
+            "Bsleep sleep_in 0 V = v(sleep_plan) * (1 - v(wake))",
+            "Bclk clk_in 0 V = max(v(clk_plan), v(free) * v(wake) * (1 + tanh(({vdd}/2 - v(xdut.footer_on)) / 0.01)) / 2)",
+        ]
     lines += ["", "* LOADS"]
     for pin in OUTPUTS:
         lines.append(f"Xload_{pin} {pin} vss vss vdd vdd {pin}_n sky130_fd_sc_hd__inv_1")
@@ -160,41 +172,12 @@ def pattern_lines(directive, supply, bank="xdut.xbank"):
     return lines
 
 
-def probe_deck(schedule, includes, wave_file):
-    lines = ["time to the trip from a stored pattern"] + circuit(schedule, includes)
-    lines += [
-        ".param inverse=0",
-        "* read latches set on purpose, since a symmetric latch solves to its midpoint",
-        ".ic " + " ".join(f"v(rdata{k})=0 v(xdut.xbank.xsense{k}.rdata_n)={{vdd}}" for k in range(4)),
-    ]
-    lines += pattern_lines(".ic", "vdd")
-    stop = schedule.time
-    lines += [
-        ".options klu",
-        ".save v(valid) v(sense)",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"tran 10n {stop * 1e9:.1f}n",
-        f"wrdata {wave_file}0.txt v(valid) v(sense)",
-        "alterparam inverse=1",
-        "reset",
-        f"tran 10n {stop * 1e9:.1f}n",
-        f"wrdata {wave_file}1.txt v(valid) v(sense)",
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
-
-
 def full_deck(schedule, includes):
-    lines = ["retention of checkerboard and inverse through gating"] + circuit(schedule, includes)
+    lines = ["retention of checkerboard and inverse through gating"] + circuit(schedule, includes, wake_on_trip=True)
     stop = schedule.time + PERIOD
     lines += [
         ".options klu",
-        ".save v(vdd) v(rdata0) v(rdata1) v(rdata2) v(rdata3) v(valid) v(sense)",
+        ".save v(vdd) v(rdata0) v(rdata1) v(rdata2) v(rdata3) v(valid) v(sense) v(xdut.footer_on)",
         ".control",
         "set num_threads=1",
         f"tran 10n {stop * 1e9:.1f}n",
@@ -223,18 +206,36 @@ def full_deck(schedule, includes):
         "end",
         "",
         "* GATED INTERVALS",
+        "* Gated time runs from the edge that samples sleep to the footer turning on again.",
+        "let valid_fell = 0",
+        f"let gated_us = {GATED * 1e6:g}",
+        "let sense_wake_mv = 0",
     ]
     for number, (start, end) in enumerate(schedule.gates):
+        sample = start - PERIOD
         lines += [
-            f"meas tran sense_wake{number} find v(sense) at={end * 1e9:.3f}n",
+            f"meas tran wake{number} when v(xdut.footer_on)=$&half rise=1 td={sample * 1e9 + 1:.3f}n",
+            f"meas tran sense_wake{number} find v(sense) at=$&wake{number}",
+            f"let gated = 1e6 * (wake{number} - {sample:.6e})",
+            "if gated lt gated_us",
+            "  let gated_us = gated",
+            "end",
+            f"if 1000 * sense_wake{number} gt sense_wake_mv",
+            f"  let sense_wake_mv = 1000 * sense_wake{number}",
+            "end",
             f"meas tran valid_wake{number} find v(valid) at={(end - 10e-9) * 1e9:.3f}n",
+            f"if valid_wake{number} lt half",
+            "  let valid_fell = valid_fell + 1",
+            f"  meas tran fall{number} when v(valid)=$&half fall=1 td={sample * 1e9:.3f}n",
+            f"  let trip_us = 1e6 * (fall{number} - {sample:.6e})",
+            '  echo "trip_us = $&trip_us"',
+            "end",
         ]
     lines += [
-        "let sense_wake_mv = 1000 * max(sense_wake0, sense_wake1)",
-        "let valid_fell = (valid_wake0 lt half) + (valid_wake1 lt half)",
         'echo "bit_errors = $&bit_errors"',
         'echo "sense_wake_mv = $&sense_wake_mv"',
         'echo "valid_fell = $&valid_fell"',
+        'echo "gated_us = $&gated_us"',
         ".endc",
         ".end",
         "",

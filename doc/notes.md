@@ -22,6 +22,8 @@ Each entry gives what failed, why, and what was changed.
 - **Comparator noise at DC.** An operating point of the StrongARM with its clock high lands either decided, with no current, or at the balanced point with the pair starved into triode. Neither is the integration phase, so the noise bench holds both outputs at their mid-integration common mode through 100 Ohm loads.
 - **Enable pulse at the end of an access.** `wl_en` and `we_en` are made from clk and the registered enables, so at the rising edge that ends an access they pulse high for one clock-to-Q delay on the old row (1.43 V for 140 ps at tt in the logic's own ngspice run). The row decoder and the write drivers now AND each enable with a copy delayed by four long-channel inverters, which opens the wordline about 1.3 ns after `wl_en` at tt and keeps the pulse off every wordline and bitline. The cost is that row, column and data must settle within about 0.6 ns of the clock edge at ff.
 - **Periphery leakage at ff.** With 0.15 um PMOS in the periphery the gated bank drew 68% of its ungated current at ff, 70 C. The periphery PMOS are now 0.18 um long (0.67 against 32 nA/um), which brought the ratio to about 5%.
+- **Retention margin at fs.** At fs (1.62 V, 70 C) VGND rose 0.256 V in one evaluation period from the trip, with about 1.2 pF on VGND, and the margin missed by up to 64.8 mV over 5 samples. VGND now carries a reservoir of ten 40/4 NMOS gates, about 12 pF above threshold, which cuts the rise to 28 to 30 mV there. The margin at fs, judged by wake, is 143.7 to 172.5 mV over the same 5 samples (`signoff sim signoff/bomret.toml margin --corner fs --samples 5` on the circuit of 5fe7449). Half that reservoir gave 120.6 to 149.4 mV. The wake at ss went from 0.50 to 1.36 ns.
+- **Gated current from operating points.** At ff the gated operating point left every cell at its metastable point, with q and qb within a few nanovolts at 1.979 V, and the sign check still counted no errors. Both currents now come from transients started from the stored checkerboard. A cell whose nodes end within 10 mV counts as lost, and at ff all 256 are, because VGND settles near 1.716 V, above the flip level. The ratio is printed only when the current moved by less than 0.2% between the last two 8 us windows.
 
 ## Cell flip level
 
