@@ -10,6 +10,8 @@ SLEEP_AFTER_EVAL = 20e-9    # the sleep-sampling clk edge follows a rising edge 
 UNGATED_WINDOW = 1e-6       # averaged just ahead of sleep
 SETTLED = 0.02              # the two halves of the ungated window agree within this share
 GATED = 11e-6               # asleep to the end of the run
+# At ff the VGND reservoir puts the trip about 35 us after sleep, so the run goes on past it.
+GATED_AT = {"ff": 40e-6}
 MAX_STEP = 10e-9            # bounds the time step through gating
 STOP_SETTLE = 1e-6          # left out after the trip before the stopped current is averaged
 MIN_STOPPED = 2e-6          # shortest stopped window that is averaged
@@ -25,7 +27,7 @@ WAVE = ["i(vbank)", "i(vdetector)", "i(vlogic)", "v(clk)", "v(eval_clk)", "v(val
 
 # SCHEDULE
 
-def schedule():
+def schedule(gated=GATED):
     """Reset, validate, awake with clk parked, then asleep from a clk edge just after an eval_clk edge.
 
     Returns the schedule, the source time of the sleep-sampling clk edge and the end of the run.
@@ -40,7 +42,7 @@ def schedule():
         raise ValueError("the awake clk cycles run into the ungated window")
     steps.time = sleep_at - plan.PERIOD
     steps.cycle(rst_n=1, sleep=1)
-    stop = sleep_at + GATED
+    stop = sleep_at + gated
     edge = FIRST_EVAL
     while edge < stop:
         steps.set("eval_clk", 1, edge)

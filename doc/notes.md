@@ -36,6 +36,20 @@ The sign of q - qb on a ramp is not a flip, and it can err either way:
 
 The wake needs a bounded time step. With no limit, every cell of the nominal die at fs read wrong after a wake from 1.089 V. With breakpoints every 20, 100 or 200 ps over the first 5 to 10 ns of the wake, every cell came back from 1.089 V and cells were lost from 1.134 V, so the bench places one every 200 ps over the first 5 ns.
 
+## Corner crossings
+
+Each block's shortest bench was run once, outside CI, on a nominal die at six crossings of process, supply, temperature and passives: sf and fs at 1.62 V and 0 C, ff at 1.62 V and 70 C with low passives, ss at 1.62 V and 70 C with high passives, and the resistors opposite to the transistors (ss at 1.62 V and 0 C with low passives, ff at 1.98 V and 70 C with high passives). `make crossings` runs them from `crossings/crossings.toml` and prints every figure that has a row beside its limit. The run on 5fe7449 took 1050 s of wall time on three cores (48 CPU minutes). Every row was met there, except as follows.
+
+- The test-mode shorting switch (16/0.15) measured 0.0523 of a unit at ss with low passives and 0 C, against 0.05 allowed. It was 0.044 or less wherever the resistors were high or the die hot. The switch is now 20/0.15, which reads 0.0422 there and 0.0351 at sf, 0 C (reruns of the tap-settling bench at those two crossings on d6d7faf's circuit). The `test_unit_short_cold` row holds sf at 0 C in CI.
+- The tap-settling bench stopped at sf and at ss with low passives, both at 0 C. It held VGND 0.01 VDD below each code's nominal tap, and the code-31 tap settles at 0.5900 VDD there, exactly on VGND, so the first evaluation tripped. The bench now holds VGND 0.01 VDD below the settled tap, and settling, kick and header gate were met at both crossings.
+- The gated ratio is a row at ff and 70 C only. At 0 C the bank draws about 2.5 nA whether gated or not (94% at ss with low passives), and where VGND does not settle from the ff starting level the bench prints no ratio.
+
+The retention margin at 1.62 V was a lower bound (804 mV) at every crossing but the two ff ones (484.7 mV at 1.62 V, 725.7 mV with high passives), because no wake up to VDD minus 10 mV lost a cell.
+
+## Long holds
+
+`make long_hold` reruns the margin bench with every level held 1 ms instead of 10 us. At tt on a nominal die no wake up to VDD minus 10 mV lost a cell after 1 ms, the same lower bound as the 10 us hold (run on 5fe7449's circuit).
+
 ## Solver tolerance of the detector benches
 
 The trim bench was run at ss over its 10 mismatch samples at three values of reltol (`make convergence` reruns the last two). Codes agreed in every run. Against 1e-5, a reltol of 1e-4 moved 17 of the 20 trips by one or two steps of the fine ramp, 4 of them by 0.0010 VDD, which is more than the 0.0005 VDD allowed. A reltol of 1e-6 moved none of the 20 trips read at 1e-5, so the detector benches run at 1e-5. A run at 1e-5 takes about 1.4 times the CPU of one at 1e-4.
