@@ -15,8 +15,10 @@ from bomret.waveform import read_wrdata               # noqa: E402
 TOP = 0.01              # volts below vdd, the highest held level
 COARSE = 5              # held levels from the trip up to the top
 FINE = 5                # held levels inside the lowest coarse step that lost a cell
-# Held 10 us in CI; `make long_hold` reruns tt and ff at 1 ms to show what the short hold misses.
-HOLD = float(os.environ.get("BOMRET_HOLD_US", "10")) * 1e-6
+# At ff a 10 us hold read the flip 160 mV above a 1 ms hold, and 100 us came within 5 mV of it.
+# BOMRET_HOLD_US overrides the hold for the long runs outside CI.
+HOLD_AT = {"ff": 100e-6}
+HOLD = 10e-6
 CLIMB = 1e-6            # VGND brought from 0 to the next level
 WAKE = 60e-9            # footer on, then read the cells
 SETTLE = 50e-9          # from the footer turning on to reading the cells
@@ -33,11 +35,11 @@ def cell_node(row, column, side):
     return macro_cell_node(row, column, side, bank="xbank")
 
 
-def staircase(count):
+def staircase(count, hold):
     """Start, wake and read time of each held level, and the end of the run."""
     times, now = [], 0.0
     for _ in range(count):
-        wake = now + CLIMB + HOLD
+        wake = now + CLIMB + hold
         times.append((now, wake, wake + SETTLE))
         now = wake + WAKE + 10e-9
     return times, now
@@ -96,10 +98,10 @@ def first_lost(name, times, count):
     return lines
 
 
-def margin_deck(corner, trip, top):
+def margin_deck(corner, trip, top, hold):
     coarse = [trip + (top - trip) * (k + 1) / COARSE for k in range(COARSE)]
-    coarse_times, coarse_stop = staircase(COARSE)
-    fine_times, fine_stop = staircase(FINE)
+    coarse_times, coarse_stop = staircase(COARSE, hold)
+    fine_times, fine_stop = staircase(FINE, hold)
     nodes = " ".join(cell_node(r, c, side) for r in range(ROWS) for c in range(COLUMNS) for side in ("q", "qb"))
     fine_force = force_points([f"$lev{j}" for j in range(FINE)], fine_times)
     inputs = [pin for pin in BANK_INPUTS if pin != "footer_on"]
@@ -233,7 +235,11 @@ def main():
     trip = trips["trimmed"].level * corner["vdd"]
     top = corner["vdd"] - TOP
 
-    text, coarse, coarse_times, fine_times = margin_deck(corner, trip, top)
+    if "BOMRET_HOLD_US" in os.environ:
+        hold = float(os.environ["BOMRET_HOLD_US"]) * 1e-6
+    else:
+        hold = HOLD_AT.get(corner["process"], HOLD)
+    text, coarse, coarse_times, fine_times = margin_deck(corner, trip, top, hold)
     log = ngspice(text, corner["dir"], "margin")
     rise = max(printed(log, "rise_v"), 0.0)
     swing = corner["vdd"] / 2
@@ -261,7 +267,7 @@ def main():
         flip, resolution = top, 0.0
         print("flip_found = 0")
 
-    print(f"hold_us = {1e6 * HOLD:g}")
+    print(f"hold_us = {1e6 * hold:g}")
     print(f"trim_code = {code}")
     print(f"trip_mv = {1000 * trip:.1f}")
     print(f"flip_mv = {1000 * flip:.1f}")

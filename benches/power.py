@@ -22,7 +22,7 @@ def main():
     if missing:
         raise BenchError(f"{', '.join(missing)} missing; run make build first")
     includes = [corner["header"], corner["netlist"]] + [ROOT / block for block in BLOCKS]
-    steps, sleep_at, stop = plan.schedule(plan.GATED_AT.get(corner["corner"], plan.GATED))
+    steps, sleep_at, stop = plan.schedule(plan.GATED_AT.get(corner["process"], plan.GATED))
     ngspice(plan.deck(steps, stop, includes, TOP.read_text(), "power.txt"), corner["dir"], "power")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"power: ngspice used {used.ru_utime + used.ru_stime:.0f} s of CPU", file=sys.stderr)

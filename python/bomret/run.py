@@ -19,6 +19,7 @@ def environment():
             "vdd": float(os.environ["SIGNOFF_VDD"]),
             "temp": float(os.environ["SIGNOFF_TEMP"]),
             "corner": os.environ.get("SIGNOFF_CORNER", "tt"),
+            "process": os.environ["SIGNOFF_PROCESS"],
         }
     except KeyError as error:
         raise BenchError(f"{error.args[0]} is not set; run this bench through signoff") from error

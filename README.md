@@ -88,7 +88,7 @@ At tt the bank leaks 6.6 nA, and a detector that evaluates once per microsecond 
 
 ## Detector operation
 
-The detector evaluates once per period of `eval_clk` while the bank is asleep. `sleep` and `test` reach the `eval_clk` domain through two flops, so the detector arms at the second rising edge of `eval_clk` after the clk edge that samples `sleep`, and the first decision comes at most 2.5 us after that edge. The retention margin counts one period of VGND rise between the tap crossing and the decision that sees it, which holds as long as VGND crosses no earlier than one period before the first decision. At fs, where VGND rises fastest, the retention bench's probe saw it cross the trip 2.51 us after the sampling edge, 0.08 us before the first decision, so the latency still stays within one period there. At ff the crossing came about 4.5 us after the edge. In each period the header feeds the ladder for the high phase and the comparator decides at the falling edge. Once `above` is set while asleep, `power` and `fire` stay low until wake, because `valid` is already clear.
+The detector evaluates once per period of `eval_clk` while the bank is asleep. `sleep` and `test` reach the `eval_clk` domain through two flops, so the detector arms at the second rising edge of `eval_clk` after the clk edge that samples `sleep`, and the first decision comes at most 2.5 us after that edge. The retention margin counts one period of VGND rise between the tap crossing and the decision that sees it, which holds as long as VGND crosses no earlier than one period before the first decision. A reservoir of about 12 pF of NMOS gate on VGND keeps every crossing well after the first decision (the power bench at ff saw the trip 35.5 us after sleep), and it holds the rise in one period from the trip to 29 mV at fs. In each period the header feeds the ladder for the high phase and the comparator decides at the falling edge. Once `above` is set while asleep, `power` and `fire` stay low until wake, because `valid` is already clear.
 
 In test mode the tester holds the sense pin at 0.90 V at 1.80 V and 27 C, and `above` is cleared in every high phase of `eval_clk`, so that each trial starts clear. One more ladder unit is switched in, which lowers every tap by 0.4 to 0.6 of a step, so a successive-approximation search that keeps each bit while `above` is set lands on the tap nearest to 0.50 VDD. The search still runs in the trim bench, not in the logic (see `signoff/pending`).
 
@@ -124,6 +124,8 @@ The project needs the SKY130 kit under `$PDK_ROOT`, ngspice, Yosys with `read_sl
 | `make test` | unit tests of the measurement code, and the logic testbench on the RTL and on the mapped netlist |
 | `make signoff` | `signoff run signoff/bomret.toml`, every bench at every corner |
 | `make convergence` | the trim bench at ss over its samples at the detector benches' reltol and at one ten times tighter |
+| `make crossings` | each block's shortest bench at the six corner crossings outside CI, with a table of every figure against its row |
+| `make long_hold` | the margin bench at tt and ff with every level held 1 ms instead of 10 us |
 
 CI runs `.ci/run`, which installs what it needs, runs `make test` and then `signoff run` on each configuration in `signoff/`.
 
@@ -138,4 +140,5 @@ CI runs `.ci/run`, which installs what it needs, runs `make test` and then `sign
 | `python/bomret/` | deck writers and measurement code used by the benches (trip extractor, kick, flip finder, noise and charge arithmetic) |
 | `tests/` | unit tests, the logic testbench and the cases they read |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `crossings/` | the configuration and script of the crossing runs, and the configuration of the long holds |
 | `doc/` | design notes and the design review |

@@ -48,7 +48,19 @@ The retention margin at 1.62 V was a lower bound (804 mV) at every crossing but 
 
 ## Long holds
 
-`make long_hold` reruns the margin bench with every level held 1 ms instead of 10 us. At tt on a nominal die no wake up to VDD minus 10 mV lost a cell after 1 ms, the same lower bound as the 10 us hold (run on 5fe7449's circuit).
+`make long_hold` reruns the margin bench with every level held 1 ms. Each figure below is from a nominal die, on the bank of 5fe7449 (the bank has not changed since).
+
+| Corner | Hold | Flip level | Margin |
+|---|---|---|---|
+| tt | 1 ms | above 1790 mV (no cell lost) | at least 895 mV |
+| ff | 10 us | 1726.6 mV | 716.9 mV |
+| ff | 100 us | 1564.3 mV | 554.7 mV |
+| ff | 1 ms | 1559.4 mV | 561.4 mV |
+| fs | 10 us | 1093.4 mV | 227.5 mV |
+| fs | 100 us | 1093.4 mV | 250.2 mV |
+
+Flip levels carry a resolution of 13 to 16 mV. At ff the 10 us hold read the flip 167 mV above the 1 ms hold, so the margin bench holds each level 100 us at ff, which came within 5 mV of 1 ms, and 10 us elsewhere. At tt no cell was lost after 1 ms either, the same lower bound as with 10 us. The margins differ slightly in trip and rise besides the flip, because the ff runs at 10 and 100 us came after the test-unit switch was widened.
+
 
 ## Solver tolerance of the detector benches
 
