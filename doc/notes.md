@@ -59,7 +59,7 @@ The retention margin at 1.62 V was a lower bound (804 mV) at every crossing but 
 | fs | 10 us | 1093.4 mV | 227.5 mV |
 | fs | 100 us | 1093.4 mV | 250.2 mV |
 
-Flip levels carry a resolution of 13 to 16 mV. At ff the 10 us hold read the flip 167 mV above the 1 ms hold, so the margin bench holds each level 100 us at ff, which came within 5 mV of 1 ms, and 10 us elsewhere. At tt no cell was lost after 1 ms either, the same lower bound as with 10 us. The margins differ slightly in trip and rise besides the flip, because the ff runs at 10 and 100 us came after the test-unit switch was widened.
+Flip levels carry a resolution of 13 to 16 mV. At ff the 10 us hold read the flip 167 mV above the 1 ms hold, so the margin bench holds each level 100 us at ff, which came within 5 mV of 1 ms, and 10 us elsewhere. At tt no cell was lost after 1 ms either, the same lower bound as with 10 us. The margins also differ in trip and rise. The ff runs at 10 and 100 us came after the test-unit switch was widened, and the fs run at 10 us had half of today's reservoir (rise 50.6 against 27.9 mV).
 
 
 ## Solver tolerance of the detector benches
