@@ -6,7 +6,7 @@ BANK_STATE = benches/bank_state_ic.spice benches/bank_state_save.spice benches/b
 GENERATED = spice/array.spice spice/ladder.spice spice/tap_select.spice $(BANK_STATE)
 LOGIC = build/logic/bomret_logic.spice build/logic/bomret_logic_cone.spice
 
-.PHONY: all build logic test signoff convergence long_hold crossings clean
+.PHONY: all build logic test signoff convergence long_hold crossings eval_clk_long clean
 
 all: build
 	signoff sim signoff/bomret.toml retention --corner $(CORNER)
@@ -50,6 +50,10 @@ crossings: build
 long_hold: build
 	BOMRET_HOLD_US=1000 signoff sim crossings/long_hold.toml margin --corner tt --samples 0 --out build/long_hold/tt
 	BOMRET_HOLD_US=1000 signoff sim crossings/long_hold.toml margin --corner ff --samples 0 --out build/long_hold/ff
+
+# eval_clk_stopped at ff with 120 us asleep instead of 20 us, past the trip and the cells' collapse.
+eval_clk_long: build
+	BOMRET_GATED_US=120 signoff sim crossings/long_hold.toml eval_clk_stopped --corner ff --samples 0 --out build/eval_clk_long/ff
 
 clean:
 	rm -rf build

@@ -61,12 +61,12 @@ The architecture was reviewed before any design work by reviewers who had no par
      - serious
      - sf is run at 1.62 V and 70 C, fs at 1.62 V and 0 C. sf cold and ff at 1.62 V, 70 C are run outside CI.
      - ``function_corners`` and ``retention_margin`` at sf. Crossing runs.
-     - sf yes, crossings no
+     - yes
    * - ``eval_clk`` stops while the bank is asleep. No decision is made and ``valid`` stays 1 while cells can flip at hot corners. Stopped high, the header also stays on.
      - serious
      - The datasheet requires ``eval_clk`` while asleep and states that a stop leaves ``valid`` unguarded.
-     - Retention case at ff with ``eval_clk`` stopped high and low 2 us into sleep.
-     - no
+     - ``eval_clk_stopped`` bench at ff, stopped high and low 2 us into 20 us of sleep (stretch row), and ``make eval_clk_long`` over 120 us, where stopped high lost every cell with ``valid`` still set.
+     - yes
 
 Review of the first circuit
 ---------------------------
@@ -119,9 +119,9 @@ The first circuit was reviewed once it worked at every corner on its schematic, 
      - yes
    * - A flip-by-wake search of 7 levels with 100 us holds over every pattern, sample and corner adds about 110 CPU-minutes.
      - moderate
-     - The ramp brackets the search and the hold is fixed per corner. The long hold runs outside CI.
+     - Coarse and fine held levels in one ngspice run a sample, the hold fixed per corner (100 us at ff, 10 us elsewhere). The 1 ms hold runs outside CI.
      - CPU table in the notes and the CI wall time.
-     - no
+     - yes
    * - At the default reltol of 1e-3 a tighter tolerance moved one ss sample's trip by 0.0085 VDD and changed its code.
      - serious
      - Detector benches run at a reltol where a tenfold tighter one moves no trip by more than 0.0005 VDD.
@@ -135,13 +135,13 @@ The first circuit was reviewed once it worked at every corner on its schematic, 
    * - The function rows never exercise the path from ``above`` to ``valid``. VGND stays below the tap for 20 us at tt, ss and sf, and at ff the bench wakes wherever ``valid`` falls.
      - serious
      - A whole-circuit run at every corner ramps VGND through the sense pin across the trip and reads every word back after the wake.
-     - ``sense_ramp`` bench.
-     - no
+     - ``sense_ramp`` bench at every corner (``sense_ramp_valid_held``, ``sense_ramp_valid_cleared`` and ``sense_ramp_read`` rows). The retention bench also wakes the bank from the chip's side as soon as ``valid`` falls.
+     - yes
    * - The first access after wake. A chip that counts one cycle from the ``sleep`` pin falling reads at the edge that samples it, with VGND near 0.5 VDD.
      - serious
      - ``en`` is ignored at the edge that samples ``sleep`` low and the first access comes at the next edge. The README's port table says so.
-     - Logic testbench access at that edge and one whole-circuit read there.
-     - no
+     - Logic testbench access at that edge, and the ``first_access`` row of the ``sense_ramp`` bench, which presents a read at that edge at every corner.
+     - yes
    * - fs at 1.62 V and 70 C was in no corner. The margin bench missed there by 42 to 63 mV over 5 samples.
      - serious
      - fs moves to 1.62 V and 70 C. The bank is mended until the margin holds there.

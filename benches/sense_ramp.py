@@ -1,0 +1,36 @@
+import pathlib
+import resource
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+
+from bomret import whole_deck as plan                 # noqa: E402
+from bomret.run import BenchError, environment, ngspice, run_bench   # noqa: E402
+from bomret.waveform import read_wrdata               # noqa: E402
+
+BLOCKS = ["build/logic/bomret_logic.spice", "spice/array.spice", "spice/bank.spice",
+          "spice/detector.spice", "spice/bomret.spice"]
+ORDER = ["valid_before", "valid_after", "valid_fell_vdd", "sense_wake_mv", "bit_errors", "early_read_wordlines"]
+
+
+def main():
+    corner = environment()
+    missing = [block for block in BLOCKS if not (ROOT / block).exists()]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} missing; run make build first")
+    includes = [corner["header"], corner["netlist"]] + [ROOT / block for block in BLOCKS]
+    schedule, moments = plan.ramp_schedule()
+    ngspice(plan.ramp_deck(schedule, moments, includes, "sense_ramp.txt"), corner["dir"], "sense_ramp")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"sense_ramp: ngspice used {used.ru_utime + used.ru_stime:.0f} s of CPU", file=sys.stderr)
+
+    wave = read_wrdata(corner["dir"] / "sense_ramp.txt", plan.RAMP_WAVE)
+    result = plan.ramp_figures(wave, corner["vdd"], moments, schedule.reads)
+    for name in ORDER:
+        if name in result:
+            print(f"{name} = {result[name]:.6g}")
+
+
+if __name__ == "__main__":
+    run_bench("sense_ramp", main)
