@@ -7,7 +7,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
 from bomret import whole_deck as plan                 # noqa: E402
-from bomret.run import BenchError, environment, ngspice, run_bench   # noqa: E402
+from bomret.run import environment, includes, ngspice, run_bench   # noqa: E402
 from bomret.waveform import read_wrdata               # noqa: E402
 
 BLOCKS = ["build/logic/bomret_logic.spice", "spice/array.spice", "spice/bank.spice", "spice/detector.spice"]
@@ -22,15 +22,12 @@ ORDER = ["valid_end", "valid_fell_us", "sense_half_us", "sense_valid_max_vdd", "
 
 def main():
     corner = environment()
-    missing = [block for block in BLOCKS if not (ROOT / block).exists()]
-    if missing:
-        raise BenchError(f"{', '.join(missing)} missing; run make build first")
-    includes = [corner["header"], corner["netlist"]] + [ROOT / block for block in BLOCKS]
+    blocks = includes(corner, ROOT, BLOCKS)
 
     runs = {}
     for name, level in RUNS.items():
         schedule, moments = plan.stopped_schedule(level, GATED)
-        deck = plan.stopped_deck(schedule, moments, includes, TOP.read_text(), f"stopped_{name}.txt")
+        deck = plan.stopped_deck(schedule, moments, blocks, TOP.read_text(), f"stopped_{name}.txt")
         ngspice(deck, corner["dir"], f"stopped_{name}")
         wave = read_wrdata(corner["dir"] / f"stopped_{name}.txt", plan.STOPPED_WAVE)
         runs[name] = plan.stopped_figures(wave, corner["vdd"], moments, schedule.reads)

@@ -6,7 +6,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
 from bomret import power_deck as plan                 # noqa: E402
-from bomret.run import BenchError, environment, ngspice, run_bench   # noqa: E402
+from bomret.run import environment, includes, ngspice, run_bench   # noqa: E402
 from bomret.waveform import read_wrdata               # noqa: E402
 
 BLOCKS = ["build/logic/bomret_logic.spice", "spice/array.spice", "spice/bank.spice", "spice/detector.spice"]
@@ -18,12 +18,9 @@ ORDER = ["ungated_na", "energy_pj", "evaluations_averaged", "detector_standby_na
 
 def main():
     corner = environment()
-    missing = [block for block in BLOCKS if not (ROOT / block).exists()]
-    if missing:
-        raise BenchError(f"{', '.join(missing)} missing; run make build first")
-    includes = [corner["header"], corner["netlist"]] + [ROOT / block for block in BLOCKS]
+    blocks = includes(corner, ROOT, BLOCKS)
     steps, sleep_at, stop = plan.schedule(plan.GATED_AT.get(corner["process"], plan.GATED))
-    ngspice(plan.deck(steps, stop, includes, TOP.read_text(), "power.txt"), corner["dir"], "power")
+    ngspice(plan.deck(steps, stop, blocks, TOP.read_text(), "power.txt"), corner["dir"], "power")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"power: ngspice used {used.ru_utime + used.ru_stime:.0f} s of CPU", file=sys.stderr)
 

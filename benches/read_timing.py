@@ -7,7 +7,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
 from bomret import read_timing as plan                 # noqa: E402
-from bomret.run import BenchError, environment, ngspice, run_bench   # noqa: E402
+from bomret.run import environment, includes, ngspice, run_bench   # noqa: E402
 from bomret.waveform import read_wrdata               # noqa: E402
 
 BLOCKS = ["build/logic/bomret_logic.spice", "spice/array.spice", "spice/bank.spice",
@@ -18,14 +18,11 @@ ORDER = ["split_margin_ns", "precharge_margin_ns", "column_margin_ns", "pair_lea
 
 def main():
     corner = environment()
-    missing = [block for block in BLOCKS if not (ROOT / block).exists()]
-    if missing:
-        raise BenchError(f"{', '.join(missing)} missing; run make build first")
-    includes = [corner["header"], corner["netlist"]] + [ROOT / block for block in BLOCKS]
+    blocks = includes(corner, ROOT, BLOCKS)
     burst = plan.schedule()
 
     started = time.monotonic()
-    ngspice(plan.deck(burst.steps, burst.contents, includes, "read_timing.txt"), corner["dir"], "read_timing")
+    ngspice(plan.deck(burst.steps, burst.contents, blocks, "read_timing.txt"), corner["dir"], "read_timing")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"read_timing: ngspice took {time.monotonic() - started:.0f} s, "
           f"{used.ru_utime + used.ru_stime:.0f} s of CPU", file=sys.stderr)

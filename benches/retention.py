@@ -6,7 +6,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
 from bomret import retention_deck as plan             # noqa: E402
-from bomret.run import environment, ngspice, printed, run_bench   # noqa: E402
+from bomret.run import environment, includes, ngspice, printed, run_bench   # noqa: E402
 
 BLOCKS = ["build/logic/bomret_logic.spice", "spice/array.spice", "spice/bank.spice",
           "spice/detector.spice", "spice/bomret.spice"]
@@ -14,8 +14,8 @@ BLOCKS = ["build/logic/bomret_logic.spice", "spice/array.spice", "spice/bank.spi
 
 def main():
     corner = environment()
-    includes = [corner["header"], corner["netlist"]] + [ROOT / block for block in BLOCKS]
-    log = ngspice(plan.full_deck(plan.full([plan.GATED, plan.GATED]), includes), corner["dir"], "retention")
+    blocks = includes(corner, ROOT, BLOCKS)
+    log = ngspice(plan.full_deck(plan.full([plan.GATED, plan.GATED]), blocks), corner["dir"], "retention")
     for name in ("bit_errors", "sense_wake_mv", "valid_fell", "gated_us"):
         print(f"{name} = {printed(log, name):g}")
     trips = [float(value) for value in re.findall(r"^trip_us = (\S+)$", log, re.MULTILINE)]

@@ -6,7 +6,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
 from bomret import whole_deck as plan                 # noqa: E402
-from bomret.run import BenchError, environment, ngspice, run_bench   # noqa: E402
+from bomret.run import environment, includes, ngspice, run_bench   # noqa: E402
 from bomret.waveform import read_wrdata               # noqa: E402
 
 BLOCKS = ["build/logic/bomret_logic.spice", "spice/array.spice", "spice/bank.spice",
@@ -16,12 +16,9 @@ ORDER = ["valid_before", "valid_after", "valid_fell_vdd", "sense_wake_mv", "bit_
 
 def main():
     corner = environment()
-    missing = [block for block in BLOCKS if not (ROOT / block).exists()]
-    if missing:
-        raise BenchError(f"{', '.join(missing)} missing; run make build first")
-    includes = [corner["header"], corner["netlist"]] + [ROOT / block for block in BLOCKS]
+    blocks = includes(corner, ROOT, BLOCKS)
     schedule, moments = plan.ramp_schedule()
-    ngspice(plan.ramp_deck(schedule, moments, includes, "sense_ramp.txt"), corner["dir"], "sense_ramp")
+    ngspice(plan.ramp_deck(schedule, moments, blocks, "sense_ramp.txt"), corner["dir"], "sense_ramp")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"sense_ramp: ngspice used {used.ru_utime + used.ru_stime:.0f} s of CPU", file=sys.stderr)
 

@@ -1,6 +1,6 @@
 import pytest
 
-from bomret.run import BenchError, environment, printed, run_bench
+from bomret.run import BenchError, environment, includes, printed, run_bench
 
 LOG = """\
 Circuit: trim search
@@ -38,3 +38,14 @@ def test_failing_body_exits_non_zero():
     with pytest.raises(SystemExit) as stop:
         run_bench("trim", body)
     assert stop.value.code == 1
+
+
+def test_includes_put_header_and_netlist_first(tmp_path):
+    (tmp_path / "block.spice").write_text("")
+    corner = {"header": "h.spice", "netlist": "n.spice"}
+    assert includes(corner, tmp_path, ["block.spice"]) == ["h.spice", "n.spice", tmp_path / "block.spice"]
+
+
+def test_missing_block_fails(tmp_path):
+    with pytest.raises(BenchError):
+        includes({"header": "h", "netlist": "n"}, tmp_path, ["absent.spice"])

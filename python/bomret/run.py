@@ -25,6 +25,14 @@ def environment():
         raise BenchError(f"{error.args[0]} is not set; run this bench through signoff") from error
 
 
+def includes(corner, root, blocks):
+    """Corner header, cell netlist and the project's own blocks, in that order; a missing block raises."""
+    missing = [block for block in blocks if not (root / block).exists()]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} missing; run make build first")
+    return [corner["header"], corner["netlist"]] + [root / block for block in blocks]
+
+
 def ngspice(deck_text, folder, name):
     """Run one batch ngspice deck and return its log; any error or failed measure raises."""
     deck = folder / f"{name}.sp"
