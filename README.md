@@ -23,18 +23,18 @@ bomret is a hard macro for SKY130 microcontrollers. It holds a 256-bit SRAM bank
 
 ## Results
 
-Every figure below comes from the transistor schematic (the detector is not drawn yet), in one run of `.ci/run` on a clean clone of d9ae053 with an empty HOME on 2026-12-25, which ran `signoff run signoff/bomret.toml` over every corner and sample (2924 s on eight cores). An earlier run on 4bc5a8e, whose circuits and benches differ only in the source impedance of the tap-settling operating point, gave every figure the same. The verdict was SIGNOFF OPEN: every row that is built was met except the retention margin at fs, and the rest are on the pending list.
+Every figure below comes from the transistor schematic (the detector is not drawn yet), in one run of `.ci/run` on a clean clone of 0e977b0 with an empty HOME on 2026-12-25, which ran `signoff run signoff/bomret.toml` over every corner and sample (4734 s on eight cores, which also ran up to three other simulations in its first 50 minutes). The verdict was SIGNOFF OPEN: every row that is built was met, and the rest are on the pending list.
 
 | Row | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
-| function_typical | 0 bit errors | 0 (VGND 37 mV at wake, `valid` held) | tt | schematic | retention bench |
-| function_corners | 0 bit errors | 0 at every corner; at ff and fs `valid` fell 4.5 and 2.5 us into gating and the bank was woken there | ss, ff, sf, fs | schematic | retention bench, one run a corner |
+| function_typical | 0 bit errors | 0 (VGND 11 mV at wake, `valid` held) | tt | schematic | retention bench |
+| function_corners | 0 bit errors | 0 at every corner. At fs `valid` fell 15.5 us into gating in both patterns and the chip woke the bank there | ss, ff, sf, fs | schematic | retention bench, one run a corner |
 | trip_trimmed | 0.47 to 0.53 VDD | 0.4949 to 0.5024 VDD (worst 0.4949, ss sample 4) | all five | schematic | trim bench, 10 samples a corner |
 | trip_untrimmed (reported) | | 0.4770 to 0.5115 VDD at code 16 | all five | schematic | trim bench, 10 samples a corner |
-| retention_margin | at least 100 mV | missed at fs, -64.8 to -38.2 mV; 352.6 mV worst at ff, 802 mV or more at tt, ss and sf | all five | schematic | margin bench, 5 samples a corner |
-| wake | at most 20 ns | 0.50 ns | ss | schematic | wake bench |
-| standby | at most 50 nW | 0.63 nW | ff | schematic | standby bench |
-| mean_current | at most 2 uA | 1.47 uA | tt | schematic | evaluate bench |
+| retention_margin | at least 100 mV | 143.7 mV worst (fs sample 2), 455.8 mV worst at ff, 802 mV or more at tt, ss and sf | all five | schematic | margin bench, 5 samples a corner |
+| wake | at most 20 ns | 1.36 ns | ss | schematic | wake bench |
+| standby | at most 50 nW | 0.64 nW | ff | schematic | standby bench |
+| mean_current | at most 2 uA | 1.48 uA | tt | schematic | evaluate bench |
 | gated_current (stretch) | at most 20% | 5.2% | ff | schematic | gated bench |
 | model_agreement | at most 10% | not built | tt, 70 C | model | |
 | logic_bench, trim_search_bench, logic_reset | 0 | not built | | | |
@@ -46,16 +46,25 @@ The project's own rows, from the same run:
 |---|---|---|---|---|
 | trip_resolution | at most 0.0005 VDD | 0.0005 VDD in every sample | all five, 10 samples | trim bench |
 | kickback | at most 0.005 VDD | 0.0017 to 0.0035 VDD (worst ff sample 3) | all five, 10 samples | trim bench |
-| trip_delay | at most 1010 ns | 1001.5 to 1006.0 ns (decision 1.5 to 6.0 ns) | all five, 10 samples | trim bench |
+| trip_delay | at most 1010 ns | 1001.5 to 1006.1 ns | all five, 10 samples | trim bench |
 | test_clear | 0 | 0 | all five, 10 samples | trim bench |
-| tap_settling | at most 0.002 VDD | 0.00093 VDD (ss), 0.00026 (sf), 0.00025 (fs) | ss, fs, sf | tap_settling bench |
+| tap_settling | at most 0.002 VDD | 0.00093 VDD worst (ss) | ss, fs, sf | tap_settling bench |
 | tap_kick | at most 0.005 VDD | 0.0021 to 0.0029 VDD | ss, fs, sf | tap_settling bench |
-| header_gate | at most 0.1 VDD | 0.0109 VDD worst (fs) | ss, fs, sf | tap_settling bench |
-| test_unit_short | at most 0.05 of a unit | 0.036 to 0.041 | ss, fs, sf | tap_settling bench |
-| vgnd_load | at least 1 | 1.03 (ss) to 1.36 (ff) | all five | vgnd_load bench |
+| header_gate | at most 0.1 VDD | 0.0103 VDD worst (fs) | ss, fs, sf | tap_settling bench |
+| test_unit_short | at most 0.05 of a unit | 0.029 to 0.033 | ss, fs, sf | tap_settling bench |
+| test_unit_short_cold | at most 0.05 of a unit | 0.035 | sf at 0 C | tap_settling bench |
+| vgnd_load | at least 1 | 11.7 (ss) to 15.4 (ff) | all five | vgnd_load bench |
 | comparator_noise (estimate from .noise) | at most 0.004 VDD, 3 sigma | 0.0012 to 0.0016 VDD | all five | noise bench |
 | stop_at_trip | 0 | 0 evaluations after the trip | ff | power bench |
-| gating_saving (stretch) | at least 0% | -22022% at tt, 82.9% at ff | tt, ff | power bench |
+| gating_saving (stretch) | at least 0% | -22149% at tt (missed), 61.9% at ff | tt, ff | power bench |
+| read_split | at least 0.2 ns | 0.365 ns (ff), 0.589 ns (ss) | ss, ff | read_timing bench |
+| read_dataline | at least 100 mV | 1629 mV (ss), 1949 mV (ff) | ss, ff | read_timing bench |
+| read_burst_errors, read_burst_cells | 0 | 0 | ss, ff | read_timing bench |
+| sense_ramp_valid_held | 1 | 1 at every corner | all five | sense_ramp bench |
+| sense_ramp_valid_cleared | 0 | 0 at every corner (`valid` fell at 0.4948 to 0.4951 VDD) | all five | sense_ramp bench |
+| sense_ramp_read | 0 bit errors | 0 | all five | sense_ramp bench |
+| first_access | 0 wordlines | 0 | all five | sense_ramp bench |
+| eval_clk_stopped (stretch) | 0 cells | 0, because VGND stays below the trip for the 20 us run | ff | eval_clk_stopped bench |
 
 Trim narrows the spread of the trip at every corner (10 samples each, errors from 0.50 VDD, made by `scripts/trim_spread.py` from the run's values table):
 
@@ -63,11 +72,15 @@ Trim narrows the spread of the trip at every corner (10 samples each, errors fro
 |---|---|---|---|---|
 | tt | 0.0011 | -0.0030 | 0.0089 | -0.0190 |
 | ss | 0.0009 | -0.0051 | 0.0098 | -0.0225 |
-| ff | 0.0018 | -0.0029 | 0.0081 | -0.0165 |
+| ff | 0.0018 | -0.0024 | 0.0081 | -0.0165 |
 | sf | 0.0010 | -0.0051 | 0.0101 | -0.0230 |
 | fs | 0.0013 | -0.0024 | 0.0089 | -0.0185 |
 
-The retention margin at tt, ss and sf is a lower bound, because no cell flipped before VGND reached VDD minus 10 mV (see `doc/notes.md`). Every row that names the extracted detector was met on its schematic, since the detector is not drawn yet. The evaluate bench also ran the case of `eval_clk` parked for 50 us before sleep, entering sleep in each phase of `eval_clk` with VGND at 0.1 VDD: `arm` stayed low until the synchroniser released it and `above` never rose.
+A cell has flipped when a wake through the footer does not restore it. The margin bench holds VGND at each level (100 us at ff, 10 us elsewhere), wakes the bank and reads every cell, and prints the flip level with its resolution (13 to 16 mV). At tt, ss and sf no wake up to VDD minus 10 mV lost a cell, so the margin there is a lower bound. On a nominal die at fs, a 1 ms hold read the flip 26.5 mV below the 10 us hold (see `doc/notes.md`). VGND carries a reservoir of about 12 pF of NMOS gate, which holds the rise in one period from the trip to 28 to 30 mV at fs.
+
+The retention bench wakes the bank from the chip's side as soon as `valid` falls, and the sense_ramp bench ramps VGND through the sense pin from the tester's source across the trip at every corner, opens the tester's relay, wakes the bank with a read presented at the edge that samples `sleep` low (which must be dropped) and reads every word back. The read_timing bench times each amplifier's `sa_done` against the precharge start and the next column over ten reads at 50 MHz. Every row that names the extracted detector was met on its schematic, since the detector is not drawn yet. The evaluate bench also ran the case of `eval_clk` parked for 50 us before sleep, entering sleep in each phase of `eval_clk` with VGND at 0.1 VDD: `arm` stayed low until the synchroniser released it and `above` never rose.
+
+`eval_clk` must run while the bank is asleep. Stopped high or low, the detector makes no useful decision, and over 120 us at ff (`make eval_clk_long`) a stop in the high phase left `valid` at 1 while every cell collapsed (see `doc/notes.md`).
 
 ## Power
 
@@ -76,15 +89,15 @@ The detector spends most of the energy of a gated bank, so gating pays only wher
 | Figure | tt | ff |
 |---|---|---|
 | bank awake, footer on, clk parked | 6.6 nA | 537 nA |
-| detector energy per evaluation | 2.63 pJ | 3.48 pJ |
+| detector energy per evaluation | 2.65 pJ | 3.52 pJ |
 | detector disarmed while the bank is awake | 0.23 nA | 0.31 nA |
-| trip after the sleep edge | none in 11 us (VGND 17 mV) | 4.48 us |
-| gated bank and detector | 1467 nA, evaluating | 92 nA, once the evaluations stopped |
-| saving against the bank awake | -22022% | 82.9% |
-| break-even sleep time | never while evaluating | 12.6 us |
-| logic cells, reported beside | 71 nA | 52 nA |
+| trip after the sleep edge | none in 11 us (VGND 4 mV) | 35.5 us |
+| gated bank and detector | 1476 nA, evaluating | 205 nA, once the evaluations stopped |
+| saving against the bank awake | -22149% | 61.9% |
+| break-even sleep time | never while evaluating | 190 us |
+| logic cells, reported beside | 71 nA | 51 nA |
 
-At tt the bank leaks 6.6 nA, and a detector that evaluates once per microsecond draws 220 times as much, so gating a typical die costs power until VGND reaches the trip. The logic cells that serve the detector alone draw ten times the bank's leakage there. At ff the evaluations stop at the trip 4.5 us after gating, and the bank then saves 83% of its leakage. Note that the stopped current at ff falls as VGND keeps rising past the cells' flip level (1.63 V at the end of the run), so it describes a bank that the chip must wake, as `valid` has told it to. The longest `eval_clk` period that still keeps the margin, and the break-even time at each corner, will come from the model.
+At tt the bank leaks 6.6 nA, and a detector that evaluates once per microsecond draws 220 times as much, so gating a typical die costs power until VGND reaches the trip. The logic cells that serve the detector alone draw ten times the bank's leakage there. At ff the VGND reservoir delays the trip to 35.5 us after gating, so the bank saves 62% of its leakage once the evaluations stop and gating pays after 190 us (12.6 us before the reservoir). The longest `eval_clk` period that still keeps the margin, and the break-even time at each corner, will come from the model.
 
 ## Detector operation
 

@@ -58,9 +58,29 @@ The retention margin at 1.62 V was a lower bound (804 mV) at every crossing but 
 | ff | 1 ms | 1559.4 mV | 561.4 mV |
 | fs | 10 us | 1093.4 mV | 227.5 mV |
 | fs | 100 us | 1093.4 mV | 250.2 mV |
+| fs | 1 ms | 1066.9 mV | 223.7 mV |
 
-Flip levels carry a resolution of 13 to 16 mV. At ff the 10 us hold read the flip 167 mV above the 1 ms hold, so the margin bench holds each level 100 us at ff, which came within 5 mV of 1 ms, and 10 us elsewhere. At tt no cell was lost after 1 ms either, the same lower bound as with 10 us. The margins also differ in trip and rise. The ff runs at 10 and 100 us came after the test-unit switch was widened, and the fs run at 10 us had half of today's reservoir (rise 50.6 against 27.9 mV).
+Flip levels carry a resolution of 13 to 16 mV. At ff the 10 us hold read the flip 167 mV above the 1 ms hold, so the margin bench holds each level 100 us at ff, which came within 5 mV of 1 ms, and 10 us elsewhere. On the five mismatch samples at ff the flip levels at 100 us in CI (1461.3 to 1494.5 mV) matched those of a 10 us run, so the nominal die's cells, all alike, are the ones that drift. At fs the 10 us hold reads the flip 26.5 mV above the 1 ms hold, and 100 us did no better, so fs keeps the 10 us hold and its CI figure is that much high. At tt no cell was lost after 1 ms either, the same lower bound as with 10 us. The margins also differ in trip and rise. The ff runs at 10 and 100 us came after the test-unit switch was widened, and the fs run at 10 us had half of today's reservoir (rise 50.6 against 27.9 mV).
 
+
+## Stopped eval_clk
+
+The `eval_clk_stopped` bench stops `eval_clk` at ff 2 us into sleep, high in one run and low in the other, and counts cells lost while `valid` still reads 1 (a cell holding under 100 mV toward its bit counts as lost). Over the 20 us of the CI run the reservoir keeps VGND at 0.37 VDD, below the trip, so nothing is lost and the stretch row shows nothing. `make eval_clk_long` gates for 120 us instead. Run on the circuit of d6d7faf, it showed what the README's rule that `eval_clk` must run while asleep protects against:
+
+| | Stopped high | Stopped low |
+|---|---|---|
+| VGND crossed 0.5 VDD | 36.2 us | 36.2 us |
+| `valid` | still 1 at the wake | fell at 59.2 us, VGND at 0.636 VDD |
+| every cell collapsed | 101.9 us (VGND 1.57 V) | the same, after `valid` fell |
+| bits read wrong after the wake | 159 | 111 |
+| cells lost while `valid` read 1 | 256 | 0 |
+| detector current while stopped (20 us runs) | 2.39 uA | 2.72 uA |
+
+- Stopped high, `power` stays high, so the header holds the ladder on and the comparator never decides again.
+- Stopped low after arming, `fire` is held. The header and comparator then oscillate with a period of about 0.91 us, with peaks of 20 to 25 uA, and the stray decisions trip late. On the bank before the reservoir, trapezoidal and Gear integration disagreed on whether `above` was set at all.
+- Bits read back after a collapse depend on the time step and the integration method, so the bench counts collapsed cells, not only read errors.
+
+A missing-clock check that clears `valid` would enforce the rule inside the macro. It is not built.
 
 ## Solver tolerance of the detector benches
 
@@ -83,19 +103,18 @@ Every figure is in VDD, from `signoff sim signoff/bomret.toml trim --corner ss` 
 
 ## Run times
 
-The whole of `.ci/run` on a clean clone of 4bc5a8e took 2809 s of wall time on eight cores, and on d9ae053 2924 s, with the five retention runs as the critical path. Each figure below is the time from a run's start to its last output in the run on 4bc5a8e, with up to eight runs sharing the cores, so the figures are upper bounds.
+The whole of `.ci/run` on a clean clone of 0e977b0 took 4734 s of wall time on eight cores. Up to three other simulations of ours shared the machine in its first 50 minutes, so the figures below, each from a run's first to its last file, are upper bounds.
 
 | Bench | Minutes per run | Runs in CI | CPU minutes in CI |
 |---|---|---|---|
-| retention | 30 to 38 | 5 | 176 |
-| trim | 1.8 to 3.0 | 50 | 118 |
-| margin | 1.7 to 2.3 | 25 | 49 |
-| power | 2.2 to 3.0 | 2 | 5 |
-| evaluate | 3.4 | 1 | 3 |
-| vgnd_load | 0.4 | 5 | 2 |
-| tap_settling | 0.4 to 0.5 | 3 | 1 |
-| noise | 0.1 | 5 | 1 |
-| standby, wake, gated | 0.4 to 0.8 | 3 | 2 |
-| build and unit tests | | 1 | 0.5 |
+| retention | 46 to 51 | 5 | 245 |
+| margin | 2.4 to 7.8 | 25 | 99 |
+| trim | 1.5 to 2.3 | 50 | 93 |
+| sense_ramp | 9.6 to 10.8 | 5 | 51 |
+| eval_clk_stopped | 21 | 1 | 21 |
+| power | 3.7 to 7.0 | 2 | 11 |
+| evaluate | 4.4 | 1 | 4 |
+| read_timing | 1.7 | 2 | 3 |
+| vgnd_load, tap_settling, noise, standby, gated, wake | 0.1 to 0.8 | 17 | 8 |
 
-The total is about 357 CPU minutes. The trim bench grew from 0.5 to about 2.4 minutes a run, because it now drives the detector from the logic cells, reads the trip from a fine ramp of 0.0005 VDD per period and runs at a reltol of 1e-5. CI missed its aim of 30 minutes by 17 minutes. On two cores the same work would take about three hours, past the 120-minute limit, so the retention run and the trim ramps are the first to shorten.
+The total is about 535 CPU minutes, against 357 on d9ae053, and CI missed its aim of 30 minutes by 49 minutes. The retention runs are the critical path and the largest share. They no longer run a probe, because the chip's side of the deck wakes the bank when `valid` falls, but that wake uses a 50 MHz pulse source whose breakpoints every 10 ns run through the whole gated time, and a retention run grew from about 37 to about 48 minutes. A clock made from a sine of time would remove those breakpoints. It was written after this run had started, and was not committed because it has not run through CI. Each whole-circuit ngspice run holds about 2.3 to 2.9 GB, so eight at once come close to the machine's 23 GB. Every bank deck spends about 90 s building the bank's 2,000 transistors before the first time point, which is why the margin bench runs all its levels, both patterns and the rise in one ngspice run.
