@@ -6,7 +6,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
 from bomret.detector_deck import trim_and_ramp        # noqa: E402
-from bomret.retention_deck import COLUMNS, ROWS, pattern_lines, stored   # noqa: E402
+from bomret.retention_deck import COLUMNS, ROWS, count_lines, pattern_bits, pattern_lines, stored   # noqa: E402
 from bomret.retention_deck import cell_node as macro_cell_node   # noqa: E402
 from bomret.retention import first_lost_level, flip_bracket, refined_levels   # noqa: E402
 from bomret.run import BenchError, environment, ngspice, printed, run_bench   # noqa: E402
@@ -77,17 +77,6 @@ def tick_points(times):
     return points
 
 
-def judged_cells(inverse):
-    """Control lines that count, at every time point, the cells not holding the pattern."""
-    lines = ["let bad = 0 * v(vgnd)"]
-    for row in range(ROWS):
-        for column in range(COLUMNS):
-            high, low = ("q", "qb") if stored(row, column, inverse) else ("qb", "q")
-            lines.append(f"let bad = bad + ((v({cell_node(row, column, high)[2:-1]}) - "
-                         f"v({cell_node(row, column, low)[2:-1]})) lt swing)")
-    return lines
-
-
 def first_lost(name, times, count):
     """Control lines that set `name` to the lowest coarse level after whose wake a cell was lost."""
     lines = [f"meas tran lost{k} find bad at={check * 1e9:.3f}n" for k, (_, _, check) in enumerate(times)]
@@ -105,6 +94,12 @@ def margin_deck(corner, trip, top, hold):
     nodes = " ".join(cell_node(r, c, side) for r in range(ROWS) for c in range(COLUMNS) for side in ("q", "qb"))
     fine_force = force_points([f"$lev{j}" for j in range(FINE)], fine_times)
     inputs = [pin for pin in BANK_INPUTS if pin != "footer_on"]
+    fine_alters = [
+        f"  alter @vforce[pwl] = [ {pwl_points(fine_force)} ]",
+        f"  alter @vrelay[pwl] = [ {pwl_points(relay_points(fine_times))} ]",
+        f"  alter @vfooter[pwl] = [ {pwl_points(footer_points(fine_times)).replace('{vrun}', str(corner['vdd']))} ]",
+        f"  alter @vtick[pwl] = [ {pwl_points(tick_points(fine_times))} ]",
+    ]
 
     lines = [
         "retention margin of the bank: rise from the trip, and levels held and woken",
@@ -170,14 +165,14 @@ def margin_deck(corner, trip, top, hold):
         f"tran {HOLD_STEP} {coarse_stop * 1e9:.3f}n",
         f"wrdata coarse0.txt v(vgnd) {nodes}",
     ]
-    lines += judged_cells(0) + first_lost("first0", coarse_times, COARSE)
+    lines += count_lines("bad", pattern_bits(0), "swing", "xbank") + first_lost("first0", coarse_times, COARSE)
     lines += [
         "alterparam inverse=1",
         "reset",
         f"tran {HOLD_STEP} {coarse_stop * 1e9:.3f}n",
         f"wrdata coarse1.txt v(vgnd) {nodes}",
     ]
-    lines += judged_cells(1) + first_lost("first1", coarse_times, COARSE)
+    lines += count_lines("bad", pattern_bits(1), "swing", "xbank") + first_lost("first1", coarse_times, COARSE)
     lines += [
         "",
         "* FINE LEVELS",
@@ -192,19 +187,13 @@ def margin_deck(corner, trip, top, hold):
     ]
     for j in range(FINE):
         lines += [f"  let level = low + step * {j + 1}", f'  set lev{j} = "$&level"', f'  echo "fine_level{j} = $&level"']
-    lines += [
-        f"  alter @vforce[pwl] = [ {pwl_points(fine_force)} ]",
-        f"  alter @vrelay[pwl] = [ {pwl_points(relay_points(fine_times))} ]",
-        f"  alter @vfooter[pwl] = [ {pwl_points(footer_points(fine_times)).replace('{vrun}', str(corner['vdd']))} ]",
-        f"  alter @vtick[pwl] = [ {pwl_points(tick_points(fine_times))} ]",
+    lines += fine_alters + [
         f"  tran {HOLD_STEP} {fine_stop * 1e9:.3f}n",
         f"  wrdata fine1.txt v(vgnd) {nodes}",
         "  alterparam inverse=0",
         "  reset",
-        f"  alter @vforce[pwl] = [ {pwl_points(fine_force)} ]",
-        f"  alter @vrelay[pwl] = [ {pwl_points(relay_points(fine_times))} ]",
-        f"  alter @vfooter[pwl] = [ {pwl_points(footer_points(fine_times)).replace('{vrun}', str(corner['vdd']))} ]",
-        f"  alter @vtick[pwl] = [ {pwl_points(tick_points(fine_times))} ]",
+    ]
+    lines += fine_alters + [
         f"  tran {HOLD_STEP} {fine_stop * 1e9:.3f}n",
         f"  wrdata fine0.txt v(vgnd) {nodes}",
         '  echo "fine_run = 1"',

@@ -78,18 +78,9 @@ def blocks(top_text):
 
 def state_lines():
     """Control lines that count, at every time point, cells off the stored checkerboard and read latches not set."""
-    lines = []
-    for row in range(plan.ROWS):
-        terms = []
-        for column in range(plan.COLUMNS):
-            high, low = ("q", "qb") if plan.stored(row, column, 0) else ("qb", "q")
-            terms.append(f"((v(xbank.xarray.xcell_{row}_{column}.{high}) - "
-                         f"v(xbank.xarray.xcell_{row}_{column}.{low})) lt 0)")
-        start = "" if row == 0 else "state_errors + "
-        lines.append(f"let state_errors = {start}{' + '.join(terms)}")
     terms = [f"((v(xbank.xsense{k}.rdata_n) - v(rdata{k})) lt 0)" for k in range(4)]
-    lines.append(f"let latch_errors = {' + '.join(terms)}")
-    return lines
+    return plan.count_lines("state_errors", plan.pattern_bits(0), bank="xbank") + [
+        f"let latch_errors = {' + '.join(terms)}"]
 
 
 def deck(steps, stop, includes, top_text, wave_file):

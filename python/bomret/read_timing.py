@@ -158,16 +158,7 @@ def schedule(operations=OPERATIONS, after=AFTER):
 
 def state_lines(name, bits):
     """Control lines that count, at every time point, cells whose q - qb disagrees with `bits[row][column]`."""
-    lines = []
-    for row in range(plan.ROWS):
-        terms = []
-        for column in range(plan.COLUMNS):
-            high, low = ("q", "qb") if bits[row][column] else ("qb", "q")
-            terms.append(f"((v(xdut.xbank.xarray.xcell_{row}_{column}.{high}) - "
-                         f"v(xdut.xbank.xarray.xcell_{row}_{column}.{low})) lt 0)")
-        start = "" if row == 0 else f"{name} + "
-        lines.append(f"let {name} = {start}{' + '.join(terms)}")
-    return lines
+    return plan.count_lines(name, bits)
 
 
 def deck(steps, contents, includes, wave_file):

@@ -160,6 +160,25 @@ def stored(row, column, inverse):
     return (row + column + inverse) % 2
 
 
+def pattern_bits(inverse):
+    """Bit of every cell, a list a row, in the checkerboard or its inverse."""
+    return [[stored(row, column, inverse) for column in range(COLUMNS)] for row in range(ROWS)]
+
+
+def count_lines(name, bits, threshold=0, bank="xdut.xbank"):
+    """Control lines that set `name` to the number of cells, at every time point, whose q - qb
+    toward bits[row][column] is under `threshold`, one line a row."""
+    lines = []
+    for row in range(ROWS):
+        terms = []
+        for column in range(COLUMNS):
+            high, low = ("q", "qb") if bits[row][column] else ("qb", "q")
+            terms.append(f"((v({bank}.xarray.xcell_{row}_{column}.{high}) - "
+                         f"v({bank}.xarray.xcell_{row}_{column}.{low})) lt {threshold})")
+        start = "" if row == 0 else f"{name} + "
+        lines.append(f"let {name} = {start}{' + '.join(terms)}")
+    return lines
+
 def pattern_lines(directive, supply, bank="xdut.xbank"):
     """One .ic or .nodeset line a cell, holding the checkerboard or, with the parameter inverse=1, its inverse."""
     lines = []

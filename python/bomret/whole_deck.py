@@ -138,16 +138,7 @@ def tick_lines(wake):
 
 def collapsed_lines(bank="xbank"):
     """Control lines that count, at every time point, cells holding less than COLLAPSED toward the checkerboard."""
-    lines = []
-    for row in range(plan.ROWS):
-        terms = []
-        for column in range(plan.COLUMNS):
-            high, low = ("q", "qb") if plan.stored(row, column, 0) else ("qb", "q")
-            terms.append(f"((v({bank}.xarray.xcell_{row}_{column}.{high}) - "
-                         f"v({bank}.xarray.xcell_{row}_{column}.{low})) lt {COLLAPSED})")
-        start = "" if row == 0 else "collapsed + "
-        lines.append(f"let collapsed = {start}{' + '.join(terms)}")
-    return lines
+    return plan.count_lines("collapsed", plan.pattern_bits(0), COLLAPSED, bank)
 
 
 def ramp_deck(schedule, moments, includes, wave_file):
