@@ -5,15 +5,23 @@ TIGHT_RELTOL ?= 1e-6
 BANK_STATE = benches/bank_state_ic.spice benches/bank_state_save.spice benches/bank_state_check.ctl
 GENERATED = spice/array.spice spice/ladder.spice spice/tap_select.spice $(BANK_STATE)
 LOGIC = build/logic/bomret_logic.spice build/logic/bomret_logic_cone.spice
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build logic test signoff convergence long_hold crossings eval_clk_long clean
+.PHONY: all build logic layout test signoff convergence long_hold crossings eval_clk_long clean
 
 all: build
 	signoff sim signoff/bomret.toml retention --corner $(CORNER)
 
-build: $(GENERATED) $(LOGIC)
+build: $(GENERATED) $(LOGIC) layout
 
 logic: $(LOGIC)
+
+# Magic writes every cell's .mag into the folder, and a GDS for each block that is checked.
+layout: build/layout/detector.gds
+
+build/layout/detector.gds: $(wildcard layout/*.tcl)
+	mkdir -p build/layout
+	$(MAGIC) layout/build.tcl build/layout > build/layout/build.log 2>&1 || (tail -20 build/layout/build.log; exit 1)
 
 $(LOGIC): rtl/bomret_logic.sv scripts/synth.tcl scripts/logic_to_spice.py scripts/build_logic.sh
 	bash scripts/build_logic.sh
@@ -36,6 +44,7 @@ test: build
 
 signoff: build
 	signoff run signoff/bomret.toml
+	signoff run signoff/detector.toml
 
 # Trim bench at ss over its samples, at the detector benches' reltol and ten times tighter.
 convergence: build

@@ -10,7 +10,7 @@ from bomret import whole_deck as plan                 # noqa: E402
 from bomret.run import environment, includes, ngspice, run_bench   # noqa: E402
 from bomret.waveform import read_wrdata               # noqa: E402
 
-BLOCKS = ["build/logic/bomret_logic.spice", "spice/array.spice", "spice/bank.spice", "spice/detector.spice"]
+BLOCKS = ["build/logic/bomret_logic.spice", "spice/array.spice", "spice/bank.spice"]
 TOP = ROOT / "spice/bomret.spice"
 RUNS = {"high": 1, "low": 0}
 # 20 us in CI, the specification's gating window. At ff the VGND reservoir keeps VGND below the

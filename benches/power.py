@@ -9,7 +9,7 @@ from bomret import power_deck as plan                 # noqa: E402
 from bomret.run import environment, includes, ngspice, run_bench   # noqa: E402
 from bomret.waveform import read_wrdata               # noqa: E402
 
-BLOCKS = ["build/logic/bomret_logic.spice", "spice/array.spice", "spice/bank.spice", "spice/detector.spice"]
+BLOCKS = ["build/logic/bomret_logic.spice", "spice/array.spice", "spice/bank.spice"]
 TOP = ROOT / "spice/bomret.spice"
 ORDER = ["ungated_na", "energy_pj", "evaluations_averaged", "detector_standby_na", "trip_us",
          "evaluations_after_trip", "detector_stopped_na", "gated_na", "gated_bank_na", "saving_pct",

@@ -9,7 +9,7 @@ from bomret import retention_deck as plan             # noqa: E402
 from bomret.run import environment, includes, ngspice, printed, run_bench   # noqa: E402
 
 BLOCKS = ["build/logic/bomret_logic.spice", "spice/array.spice", "spice/bank.spice",
-          "spice/detector.spice", "spice/bomret.spice"]
+          "spice/bomret.spice"]
 
 
 def main():

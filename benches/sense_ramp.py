@@ -10,7 +10,7 @@ from bomret.run import environment, includes, ngspice, run_bench   # noqa: E402
 from bomret.waveform import read_wrdata               # noqa: E402
 
 BLOCKS = ["build/logic/bomret_logic.spice", "spice/array.spice", "spice/bank.spice",
-          "spice/detector.spice", "spice/bomret.spice"]
+          "spice/bomret.spice"]
 ORDER = ["valid_before", "valid_after", "valid_fell_vdd", "sense_wake_mv", "bit_errors", "early_read_wordlines"]
 
 

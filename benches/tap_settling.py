@@ -35,14 +35,15 @@ Xload above vss vss vdd vdd above_n sky130_fd_sc_hd__inv_1
 
 def settled_levels(corner):
     lines = ["fixed node with the header held on", f".include {corner['header']}", f".include {corner['netlist']}",
-             f".include {ROOT}/spice/detector.spice", DC_FIXTURE, ".control", "set num_threads=1",
+             DC_FIXTURE, ".control", "set num_threads=1",
              f"alterparam vrun = {corner['vdd']}"]
-    # The whole ladder current runs through the shorting switch and through the unit above n93.
+    # The whole ladder current runs through the shorting switch and through the powered units
+    # above n93, whose mean drop stands for one unit; the top tree feeds n(186 - code).
     for code in CODES:
         lines += [f"let trial = {code}", SET_BITS, "reset", "op", f"let node{code} = v(xdetector.n93)",
                   f'echo "node{code} = $&node{code}"',
-                  f"let short{code} = (v(xdetector.head) - v(xdetector.top)) / "
-                  "(v(xdetector.xladder.n94) - v(xdetector.n93))",
+                  f"let short{code} = (v(xdetector.head) - v(xdetector.top)) * {93 - code} / "
+                  f"(v(xdetector.n{186 - code}) - v(xdetector.n93))",
                   f'echo "short{code} = $&short{code}"']
     lines += [".endc", ".end", ""]
     log = ngspice("\n".join(lines), corner["dir"], "settled")

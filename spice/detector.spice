@@ -54,12 +54,4 @@ xcf n93 vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xcomp vgnd n93 fire_d outp outn vdd vss comparator
 xlatch outp outn arm above vdd vss trip_latch
 
-* WIRE ESTIMATES
-* estimate, ladder tap to comparator
-cw93 n93 vss 5f
-* estimate, header to top tree
-cwtop top vss 10f
-* estimate, header to the test-mode unit
-cwhead head vss 5f
-
 .ends detector

@@ -4,7 +4,7 @@ from bomret.run import BenchError, ngspice, printed
 from bomret.trip import crossing_time, crossing_times, decided_trip, index_at, value_at
 from bomret.waveform import WaveformError, read_wrdata
 
-BLOCKS = ["build/logic/bomret_logic_cone.spice", "spice/detector.spice"]
+BLOCKS = ["build/logic/bomret_logic_cone.spice"]
 LOGIC_INPUTS = ["en", "we"] + [f"addr{k}" for k in range(6)] + [f"wdata{k}" for k in range(4)]
 
 # A tenfold tighter reltol moves no trip by more than 0.0005 VDD at this one (see doc/notes.md).

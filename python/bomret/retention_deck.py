@@ -1,3 +1,5 @@
+import math
+
 PERIOD = 20e-9
 EDGE = 100e-12
 GATED = 20e-6
@@ -5,6 +7,7 @@ EVAL_PERIOD = 1e-6
 EVAL_LEAD = 5e-9        # eval_clk rises this long before the edge that samples sleep
 TRIM_CODE = 15          # where the search lands with no offset
 READ_BEFORE_EDGE = 0.5e-9
+MAX_STEP = 10e-9          # through gating too; 50 ns let the detector ring and set above falsely
 
 PINS = ["clk", "rst_n", "en", "we"] + [f"addr{k}" for k in range(6)] + [f"wdata{k}" for k in range(4)] \
     + ["sleep", "validate", "eval_clk"] + [f"trim{k}" for k in range(5)] + ["test"]
@@ -137,12 +140,12 @@ def circuit(schedule, includes, wake_on_trip=False):
             "* The chip wakes the bank once valid falls while it is gated: sleep drops at once and",
             "* clk runs on the 50 MHz grid until the footer is on again.",
             f"Vwindow window 0 PWL({pwl(window)})",
-            f"Vfree free 0 PULSE(0 {{vdd}} 0 {EDGE * 1e9:.3f}n {EDGE * 1e9:.3f}n {(PERIOD / 2 - EDGE) * 1e9:.3f}n "
-            f"{PERIOD * 1e9:.3f}n)",
-            "* Steps are smoothed over about 10 mV to keep the solver's steps reasonable.",
+            "* Steps are smoothed over about 10 mV to keep the solver's steps reasonable. The free",
+            "* clock is a function of time, so it sets no breakpoints while the bank is gated.",
             "Bwake wake 0 V = (1 + tanh((v(window) - {vdd}/2) / 0.01)) * (1 + tanh(({vdd}/2 - v(valid)) / 0.01)) / 4",
             "Bsleep sleep_in 0 V = v(sleep_plan) * (1 - v(wake))",
-            "Bclk clk_in 0 V = max(v(clk_plan), v(free) * v(wake) * (1 + tanh(({vdd}/2 - v(xdut.footer_on)) / 0.01)) / 2)",
+            f"Bclk clk_in 0 V = max(v(clk_plan), {{vdd}} * (1 + tanh(sin({2 * math.pi / PERIOD:.6e} * time) / 0.02)) / 2 "
+            "* v(wake) * (1 + tanh(({vdd}/2 - v(xdut.footer_on)) / 0.01)) / 2)",
         ]
     lines += ["", "* LOADS"]
     for pin in OUTPUTS:
@@ -199,7 +202,7 @@ def full_deck(schedule, includes):
         ".save v(vdd) v(rdata0) v(rdata1) v(rdata2) v(rdata3) v(valid) v(sense) v(xdut.footer_on)",
         ".control",
         "set num_threads=1",
-        f"tran 10n {stop * 1e9:.1f}n",
+        f"tran 10n {stop * 1e9:.1f}n 0 {MAX_STEP * 1e9:g}n",
         "",
         "* READ BACK",
         "meas tran supply find v(vdd) at=10n",

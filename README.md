@@ -107,6 +107,20 @@ In test mode the tester holds the sense pin at 0.90 V at 1.80 V and 27 C, and `a
 
 The trim bench reads the trip from two slow rising ramps on the sense pin in use, with the code held. A coarse ramp of 0.006 VDD per period finds the trip, and a fine ramp of 0.0005 VDD per period around it gives the figure, taken midway between the sense level at the last decision that read low and at the first that read high. The step between those two decisions is printed as `trim.resolution_vdd`. The detector benches are driven from the synthesised logic cells that make `power`, `fire`, `arm`, `shift` and `select`, and the sense node carries a MIM capacitor that stands for the bank's VGND capacitance (the `vgnd_load` row keeps the bank's own capacitance above it). They run at a reltol of 1e-5, chosen by the convergence run in `doc/notes.md`.
 
+## Detector layout
+
+The detector is drawn in Magic from the kit's device generators by the scripts in `layout/`, one block a file, and `layout/detector.tcl` places the blocks and wires them with plain boxes (no router). `make layout` writes the cells into `build/layout/`, with a GDS of the detector and of each block that has its own schematic. Sign-off extracts capacitance only.
+
+![Detector layout](doc/detector_layout.png)
+
+- The ladder is four rows of vertical res_high_po units in ABBA order of halves: from the bottom, the upper half's last 46 units, the lower half's first 46, the rest of the lower half and the rest of the upper half. Neighbours in a row are one unit apart in voltage, a vss guard ring separates the rows, and the two halves share one centroid (within 0.004% of a row pitch in y, exactly in x). Each row has a dummy unit at both ends.
+- The ladder's 64 trim taps come out at exactly the x of the tap trees' inputs, so each tap reaches its tree on a straight met2 wire of 1 um.
+- The comparator's input pair is two fingers a side in a common-centroid row with a dummy at each end. The comparator sits under the fixed node's wire, with the latch and the drivers (mirrored so that their outputs face the comparator) beside it.
+- The comparator clock runs at least 2 um from the comparator outputs. Routed beside one output it shifted the trip by 0.026 VDD (see `doc/notes.md`).
+- The test-mode unit sits above the drivers and the 11 x 11 um filter capacitor above the latch.
+
+`signoff/detector.toml` judges the drawn detector alone: zero DRC errors in the kit's KLayout deck and Magic's rules, LVS against `spice/detector.spice` (the ladder, tap trees, comparator and latch are also checked on their own), and the standby row at ff on its extraction. In `signoff/bomret.toml` the detector is the drawn leaf, and every bench that simulates it runs on that extraction, except the noise estimate, which needs the schematic's device names.
+
 ## Ports
 
 | Port | Direction | Width | Function |
@@ -129,13 +143,14 @@ The trim search outputs `code` and `done` are not built yet.
 
 ## Building and testing
 
-The project needs the SKY130 kit under `$PDK_ROOT`, ngspice, Yosys with `read_slang`, Icarus Verilog, Python 3 with pytest, and the sign-off command `signoff`, which is installed on the build machines and is not part of this repository. Only a run whose last line is SIGNOFF PASS is signed off.
+The project needs the SKY130 kit under `$PDK_ROOT`, ngspice, Magic, Yosys with `read_slang`, Icarus Verilog, Python 3 with pytest, and the sign-off command `signoff`, which is installed on the build machines and is not part of this repository. Only a run whose last line is SIGNOFF PASS is signed off.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the generated netlists and the synthesised logic, then runs the retention bench at tt and prints its figures |
+| `make` | builds the generated netlists, the synthesised logic and the detector layout, then runs the retention bench at tt and prints its figures |
+| `make layout` | the detector layout in Magic, into `build/layout/` |
 | `make test` | unit tests of the measurement code, and the logic testbench on the RTL and on the mapped netlist |
-| `make signoff` | `signoff run signoff/bomret.toml`, every bench at every corner |
+| `make signoff` | `signoff run` on `signoff/bomret.toml` (every bench at every corner) and on `signoff/detector.toml` (the drawn detector alone) |
 | `make convergence` | the trim bench at ss over its samples at the detector benches' reltol and at one ten times tighter |
 | `make crossings` | each block's shortest bench at the six corner crossings outside CI, with a table of every figure against its row |
 | `make long_hold` | the margin bench at tt and ff with every level held 1 ms instead of 10 us |
@@ -147,11 +162,12 @@ CI runs `.ci/run`, which installs what it needs, runs `make test` and then `sign
 | Folder | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit per block, and the scripts that type out the array, the ladder and the tap trees |
+| `layout/` | the detector's Magic scripts, one block a file, with the shared drawing procedures and the batch script that builds them |
 | `rtl/` | the logic in SystemVerilog |
-| `scripts/` | synthesis and conversion of the logic to SPICE netlists of kit cells (the whole logic and the cone that drives the detector), and the trip spread table |
+| `scripts/` | synthesis and conversion of the logic to SPICE netlists of kit cells (the whole logic and the cone that drives the detector), the trip spread table, and the layout plot |
 | `benches/` | ngspice decks and command benches for every row |
 | `python/bomret/` | deck writers and measurement code used by the benches (trip extractor, kick, flip finder, noise and charge arithmetic) |
-| `tests/` | unit tests, the logic testbench and the cases they read |
+| `tests/` | unit tests, the logic testbench, the cases they read, and the planted faults (`tests/faults/`, patches that sign-off applies to a copy) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `crossings/` | the configuration and script of the crossing runs, and the configuration of the long holds |
 | `doc/` | design notes and the design review |
