@@ -1,20 +1,22 @@
 source [file join [file dirname [info script]] common.tcl]
 
-# Dummy finger: gate pad joined in li to the end contact beside it
-proc comparator_dummy {device finger contact} {
-    set g [lindex [dict get $device gates] $finger]
-    set c [lindex [dict get $device sd] $contact]
-    set y [dict get $device pc]
+# Dummy transistor tied off to vss: one li plate joins the gate pad and both
+# contacts, and the contact named by drop runs down in li to the substrate tap row.
+proc comparator_dummy {device drop ytap} {
+    lassign [dict get $device sd] left right
     set middle [expr {([dict get $device top] + [dict get $device bottom]) / 2.0}]
-    layout_box li [expr {min($g, $c - 0.085)}] $middle [expr {max($g, $c + 0.085)}] [expr {$y + 0.085}]
+    layout_box li [expr {$left - 0.085}] $middle [expr {$right + 0.085}] [expr {[dict get $device pc] + 0.085}]
+    set x [lindex [dict get $device sd] $drop]
+    layout_box li [expr {$x - 0.085}] $ytap [expr {$x + 0.085}] $middle
 }
 
 proc draw_comparator {} {
     set nfet sky130_fd_pr__nfet_01v8
     set pfet sky130_fd_pr__pfet_01v8
     set down {topc 0 botc 1}
+    set bare {viasrc 0 viadrn 0}
 
-    set xc 4.65
+    set xc 5.5
     set width [expr {2 * $xc}]
     set height 12.5
 
@@ -42,12 +44,23 @@ proc draw_comparator {} {
     layout_new_cell comparator
 
     # INPUT PAIR AND TAIL
-    # Each half reads dummy, A, B, dummy; the right half is mirrored, so the
-    # fingers run inp inn inn inp with the tail in the middle.
-    set pairl [layout_device comparator pairl $nfet {w 0.5 l 0.35 nf 4} [expr {$xc - 2.6}] $yn1]
-    set pairr [layout_device comparator pairr $nfet {w 0.5 l 0.35 nf 4} [expr {$xc + 2.6}] $yn1]
+    # Each half is inp and inn on a shared tail contact; the right half is
+    # mirrored, so the fingers run inp inn inn inp with the tail in the middle.
+    set pairl [layout_device comparator pairl $nfet {w 0.5 l 0.35 nf 2} [expr {$xc - 3.12}] $yn1]
+    set pairr [layout_device comparator pairr $nfet {w 0.5 l 0.35 nf 2} [expr {$xc + 3.12}] $yn1]
     set tail1 [layout_device comparator tail1 $nfet {w 1 l 0.15} [expr {$xc - 0.5}] $yn1]
     set tail2 [layout_device comparator tail2 $nfet {w 1 l 0.15} [expr {$xc + 0.5}] $yn1]
+
+    # END DUMMIES
+    # Own diffusions, 0.27 um from the pair's, with every terminal on vss, so that
+    # only the pair's own nets sit beside the input gates. That spacing puts their
+    # poly at a 1.2 um pitch from the outer real gates instead of the 0.64 um finger
+    # pitch. They carry no metal1, so that the xn and xp columns can pass over them.
+    set dummy_params [concat {w 0.5 l 0.35} $bare]
+    set dummyl_outer [layout_device comparator dummyl_outer $nfet $dummy_params [expr {$xc - 4.64}] $yn1]
+    set dummyl_inner [layout_device comparator dummyl_inner $nfet $dummy_params [expr {$xc - 1.60}] $yn1]
+    set dummyr_inner [layout_device comparator dummyr_inner $nfet $dummy_params [expr {$xc + 1.60}] $yn1]
+    set dummyr_outer [layout_device comparator dummyr_outer $nfet $dummy_params [expr {$xc + 4.64}] $yn1]
 
     # LATCH AND RESET
     set xln [layout_device comparator xln $nfet {w 1 l 0.15} [expr {$xc - 0.65}] $yn2]
@@ -90,56 +103,57 @@ proc draw_comparator {} {
 
     # BELOW THE PAIR
     set bottom [dict get $pairl bottom]
-    foreach {x net} [list [lindex $pl 0] xn [lindex $pl 1] xn [lindex $pl 2] tail \
-                         [lindex $pl 3] xp [lindex $pl 4] xp \
-                         [lindex $pr 0] xp [lindex $pr 1] xp [lindex $pr 2] tail \
-                         [lindex $pr 3] xn [lindex $pr 4] xn] {
+    foreach {x net} [list [lindex $pl 0] xn [lindex $pl 1] tail [lindex $pl 2] xp \
+                         [lindex $pr 0] xp [lindex $pr 1] tail [lindex $pr 2] xn] {
         layout_drop $x $bottom $track($net,0)
     }
     layout_drop [lindex [dict get $tail1 sd] 1] [dict get $tail1 bottom] $track(tail,0)
     layout_drop [lindex [dict get $tail2 sd] 0] [dict get $tail2 bottom] $track(tail,0)
-    layout_m2 $track(xn,0) [lindex $pl 0] [lindex $pr 4]
-    layout_m2 $track(xp,0) [lindex $pl 3] [lindex $pr 1]
-    layout_m2 $track(tail,0) [lindex $pl 2] [lindex $pr 2]
 
-    comparator_dummy $pairl 0 0
-    comparator_dummy $pairl 3 4
-    comparator_dummy $pairr 0 0
-    comparator_dummy $pairr 3 4
+    # xn rises over the left outer dummy and xp over the right inner one, each
+    # 1 um from the input gate beside its drain.
+    set xnl [expr {$xc - 4.44}]
+    set xpr [expr {$xc + 1.80}]
+    layout_m2 $track(xn,0) $xnl [lindex $pr 2]
+    layout_m2 $track(xp,0) [lindex $pl 2] [lindex $pr 0]
+    layout_m2 $track(tail,0) [lindex $pl 1] [lindex $pr 1]
+
+    comparator_dummy $dummyl_outer 1 $yptap
+    comparator_dummy $dummyl_inner 1 $yptap
+    comparator_dummy $dummyr_inner 0 $yptap
+    comparator_dummy $dummyr_outer 0 $yptap
 
     # PAIR GATES
-    set xinp [expr {$xc - 4.32}]
-    set xinn [expr {$xc + 4.32}]
-    foreach {device finger net} [list $pairl 1 inp $pairl 2 inn $pairr 1 inn $pairr 2 inp] {
+    set xinp [expr {$xc - 5.0}]
+    set xinn [expr {$xc + 5.0}]
+    foreach {device finger net} [list $pairl 0 inp $pairl 1 inn $pairr 0 inn $pairr 1 inp] {
         set g [lindex [dict get $device gates] $finger]
         layout_gate $device $finger $g
         layout_drop $g [dict get $device pc] $track($net,1)
     }
-    layout_m2 $track(inp,1) $xinp [lindex [dict get $pairr gates] 2]
-    layout_m2 $track(inn,1) [lindex [dict get $pairl gates] 2] $xinn
+    layout_m2 $track(inp,1) $xinp [lindex [dict get $pairr gates] 1]
+    layout_m2 $track(inn,1) [lindex [dict get $pairl gates] 1] $xinn
     layout_drop $xinp $ypin $track(inp,1)
     layout_drop $xinn $ypin $track(inn,1)
     layout_via1 $xinp $ypin
     layout_via1 $xinn $ypin
 
     # xn AND xp
-    # The outer pair contacts carry xn up, the inner ones xp; the left xn
-    # column runs on to its reset pmos, the right xp column to the xp track.
-    foreach x [list [lindex $pl 0] [lindex $pr 4]] {
-        layout_drop $x $track(xn,0) $track(xn,1)
-    }
-    foreach x [list [lindex $pl 4] [lindex $pr 0]] {
-        layout_drop $x $track(xp,0) $track(xp,1)
-    }
-    layout_m2 $track(xn,1) [lindex $pl 0] [lindex $pr 4]
-    layout_m2 $track(xp,1) [lindex $pl 4] [lindex $pr 0]
+    # One column each, so that the two nets share no track run; the xn track
+    # passes the reset pmos on its way to the latch.
+    layout_via1 $xnl $track(xn,0)
+    layout_drop $xnl $track(xn,0) $track(xn,1)
+    layout_via1 $xpr $track(xp,0)
+    layout_drop $xpr $track(xp,0) $track(xp,1)
+    layout_m2 $track(xn,1) $xnl [lindex [dict get $xln sd] 1]
+    layout_m2 $track(xp,1) [lindex [dict get $xlp sd] 0] $xpr
     layout_drop [lindex [dict get $xln sd] 1] [dict get $xln bottom] $track(xn,1)
     layout_drop [lindex [dict get $xlp sd] 0] [dict get $xlp bottom] $track(xp,1)
-    layout_m1 [lindex $pl 0] $track(xn,1) [dict get $xrxn bottom]
-    layout_drop [lindex $pr 0] $track(xp,1) $track(xp,2)
+    layout_drop [lindex [dict get $xrxn sd] 0] [dict get $xrxn bottom] $track(xn,1)
+    layout_drop $xpr $track(xp,1) $track(xp,2)
     set rxp [lindex [dict get $xrxp sd] 1]
     layout_drop $rxp [dict get $xrxp bottom] $track(xp,2)
-    layout_m2 $track(xp,2) [lindex $pr 0] $rxp
+    layout_m2 $track(xp,2) $xpr $rxp
 
     # CLOCK
     # One column from the pin to the tail gates, which share an li bar.
