@@ -3,7 +3,7 @@ foreach block {common ladder tap_select comparator trip_latch detector_drive} {
     source [file join $layout_dir $block.tcl]
 }
 
-# A cell in ::mirrored is flipped left to right within its own box.
+# A cell in ::mirrored, which holds its width, is flipped left to right within its own box.
 proc detector_pin_centre {cell port x y} {
     lassign $::pins($cell,$port) layer x0 y0 x1 y1
     set centre [expr {($x0 + $x1) / 2.0}]
@@ -45,7 +45,7 @@ proc draw_detector {} {
 
     # FLOORPLAN
     # The ladder's taps land exactly over the tap trees' inputs, so each joins its tree
-    # on a short straight wire; the comparator sits beside them under the fixed node's run.
+    # on a short straight wire. The comparator sits beside them under the fixed node's run.
     set base 9.0
     set ladder_y [expr {$base + 20.0}]
     set place(tap_select) [list 0 $base]

@@ -23,62 +23,64 @@ bomret is a hard macro for SKY130 microcontrollers. It holds a 256-bit SRAM bank
 
 ## Results
 
-Every figure below comes from the transistor schematic (the detector is not drawn yet), in one run of `.ci/run` on a clean clone of 0e977b0 with an empty HOME on 2026-12-25, which ran `signoff run signoff/bomret.toml` over every corner and sample (4734 s on eight cores, which also ran up to three other simulations in its first 50 minutes). The verdict was SIGNOFF OPEN: every row that is built was met, and the rest are on the pending list.
+Every figure below comes from one run of `.ci/run` on a clean clone of 2d84f2e with an empty HOME on 2026-12-25, which ran `signoff run` on `signoff/bomret.toml` over every corner and sample and on `signoff/detector.toml` (4592 s on eight cores). The bank and the logic are simulated from their schematics and the detector from its capacitance extraction in every bench but the noise estimate. Sign-off prints these rows as "on the schematic" because the kit's standard cells in the benches are simulated from their netlists. The verdict was SIGNOFF OPEN for the macro, where every row that is built was met except trip_delay and tap_settling (on the pending list, see below) and the rest are not built yet, and SIGNOFF PASS for the drawn detector alone.
 
 | Row | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
-| function_typical | 0 bit errors | 0 (VGND 11 mV at wake, `valid` held) | tt | schematic | retention bench |
-| function_corners | 0 bit errors | 0 at every corner. At fs `valid` fell 15.5 us into gating in both patterns and the chip woke the bank there | ss, ff, sf, fs | schematic | retention bench, one run a corner |
-| trip_trimmed | 0.47 to 0.53 VDD | 0.4949 to 0.5024 VDD (worst 0.4949, ss sample 4) | all five | schematic | trim bench, 10 samples a corner |
-| trip_untrimmed (reported) | | 0.4770 to 0.5115 VDD at code 16 | all five | schematic | trim bench, 10 samples a corner |
-| retention_margin | at least 100 mV | 143.7 mV worst (fs sample 2), 455.8 mV worst at ff, 802 mV or more at tt, ss and sf | all five | schematic | margin bench, 5 samples a corner |
+| function_typical | 0 bit errors | 0 (VGND 11 mV at wake, `valid` held) | tt | schematic bank, extracted detector | retention bench |
+| function_corners | 0 bit errors | 0 at every corner. At fs `valid` fell 15.8 us into gating in both patterns and the chip woke the bank there | ss, ff, sf, fs | schematic bank, extracted detector | retention bench, one run a corner |
+| trip_trimmed | 0.47 to 0.53 VDD | 0.4961 to 0.5040 VDD | all five | extracted detector | trim bench, 10 samples a corner |
+| trip_untrimmed (reported) | | 0.4905 to 0.5240 VDD at code 16 | all five | extracted detector | trim bench, 10 samples a corner |
+| retention_margin | at least 100 mV | 143.8 mV worst (fs sample 2), 456.9 mV worst at ff, 794.8 mV or more at tt, ss and sf | all five | schematic bank, extracted detector | margin bench, 5 samples a corner |
 | wake | at most 20 ns | 1.36 ns | ss | schematic | wake bench |
-| standby | at most 50 nW | 0.64 nW | ff | schematic | standby bench |
-| mean_current | at most 2 uA | 1.48 uA | tt | schematic | evaluate bench |
+| standby | at most 50 nW | 0.66 nW | ff | extracted detector | standby bench (also in `signoff/detector.toml`) |
+| mean_current | at most 2 uA | 1.66 uA | tt | extracted detector | evaluate bench |
 | gated_current (stretch) | at most 20% | 5.2% | ff | schematic | gated bench |
 | model_agreement | at most 10% | not built | tt, 70 C | model | |
 | logic_bench, trim_search_bench, logic_reset | 0 | not built | | | |
 | flow_routing, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | not built | | | |
+
+The drawn detector passed DRC in the kit's KLayout deck and in Magic's rules and matched its schematic in LVS (363 devices, 13 ports), as did the ladder, the tap trees, the comparator and the latch on their own. Both planted faults were caught: the missing wire from ladder tap n16 failed LVS, and a fire-buffer pull-up drawn at minimum length passed LVS and failed the standby row.
 
 The project's own rows, from the same run:
 
 | Row | Limit | Value | Corner | Run |
 |---|---|---|---|---|
 | trip_resolution | at most 0.0005 VDD | 0.0005 VDD in every sample | all five, 10 samples | trim bench |
-| kickback | at most 0.005 VDD | 0.0017 to 0.0035 VDD (worst ff sample 3) | all five, 10 samples | trim bench |
-| trip_delay | at most 1010 ns | 1001.5 to 1006.1 ns | all five, 10 samples | trim bench |
+| kickback | at most 0.005 VDD | 0.0026 to 0.0049 VDD (worst ff sample 6) | all five, 10 samples | trim bench |
+| trip_delay | at most 1010 ns | 1002.9 to 1012.9 ns, missed at ss (1010.0 to 1012.9) and fs (1008.3 to 1011.7), on the pending list | all five, 10 samples | trim bench |
 | test_clear | 0 | 0 | all five, 10 samples | trim bench |
-| tap_settling | at most 0.002 VDD | 0.00093 VDD worst (ss) | ss, fs, sf | tap_settling bench |
-| tap_kick | at most 0.005 VDD | 0.0021 to 0.0029 VDD | ss, fs, sf | tap_settling bench |
-| header_gate | at most 0.1 VDD | 0.0103 VDD worst (fs) | ss, fs, sf | tap_settling bench |
-| test_unit_short | at most 0.05 of a unit | 0.029 to 0.033 | ss, fs, sf | tap_settling bench |
-| test_unit_short_cold | at most 0.05 of a unit | 0.035 | sf at 0 C | tap_settling bench |
+| tap_settling | at most 0.002 VDD | 0.00261 VDD at ss (missed, on the pending list), 0.00097 at fs, 0.00102 at sf | ss, fs, sf | tap_settling bench |
+| tap_kick | at most 0.005 VDD | 0.0034 to 0.0044 VDD | ss, fs, sf | tap_settling bench |
+| header_gate | at most 0.1 VDD | 0.062 VDD worst (ss, fs) | ss, fs, sf | tap_settling bench |
+| test_unit_short | at most 0.05 of a unit | 0.029 to 0.034 | ss, fs, sf | tap_settling bench |
+| test_unit_short_cold | at most 0.05 of a unit | 0.036 | sf at 0 C | tap_settling bench |
 | vgnd_load | at least 1 | 11.7 (ss) to 15.4 (ff) | all five | vgnd_load bench |
-| comparator_noise (estimate from .noise) | at most 0.004 VDD, 3 sigma | 0.0012 to 0.0016 VDD | all five | noise bench |
+| comparator_noise (estimate from .noise, schematic detector) | at most 0.004 VDD, 3 sigma | 0.0012 to 0.0016 VDD | all five | noise bench |
 | stop_at_trip | 0 | 0 evaluations after the trip | ff | power bench |
-| gating_saving (stretch) | at least 0% | -22149% at tt (missed), 61.9% at ff | tt, ff | power bench |
+| gating_saving (stretch) | at least 0% | -24763% at tt (missed), 61.9% at ff | tt, ff | power bench |
 | read_split | at least 0.2 ns | 0.365 ns (ff), 0.589 ns (ss) | ss, ff | read_timing bench |
 | read_dataline | at least 100 mV | 1629 mV (ss), 1949 mV (ff) | ss, ff | read_timing bench |
 | read_burst_errors, read_burst_cells | 0 | 0 | ss, ff | read_timing bench |
 | sense_ramp_valid_held | 1 | 1 at every corner | all five | sense_ramp bench |
-| sense_ramp_valid_cleared | 0 | 0 at every corner (`valid` fell at 0.4948 to 0.4951 VDD) | all five | sense_ramp bench |
+| sense_ramp_valid_cleared | 0 | 0 at every corner (`valid` fell at 0.4849 VDD at ss and 0.4948 to 0.4952 VDD elsewhere) | all five | sense_ramp bench |
 | sense_ramp_read | 0 bit errors | 0 | all five | sense_ramp bench |
 | first_access | 0 wordlines | 0 | all five | sense_ramp bench |
 | eval_clk_stopped (stretch) | 0 cells | 0, because VGND stays below the trip for the 20 us run | ff | eval_clk_stopped bench |
 
-Trim narrows the spread of the trip at every corner (10 samples each, errors from 0.50 VDD, made by `scripts/trim_spread.py` from the run's values table):
+Trim narrows the spread of the trip at every corner (10 samples each, errors from 0.50 VDD, made by `scripts/trim_spread.py` from the run's values table). On the extracted detector the untrimmed trip sits about 0.01 VDD above the schematic's, and the search moves it back:
 
 | Corner | Trimmed sigma | Trimmed worst error | Untrimmed sigma | Untrimmed worst error |
 |---|---|---|---|---|
-| tt | 0.0011 | -0.0030 | 0.0089 | -0.0190 |
-| ss | 0.0009 | -0.0051 | 0.0098 | -0.0225 |
-| ff | 0.0018 | -0.0024 | 0.0081 | -0.0165 |
-| sf | 0.0010 | -0.0051 | 0.0101 | -0.0230 |
-| fs | 0.0013 | -0.0024 | 0.0089 | -0.0185 |
+| tt | 0.0016 | -0.0035 | 0.0077 | +0.0215 |
+| ss | 0.0016 | -0.0039 | 0.0083 | +0.0185 |
+| ff | 0.0019 | +0.0040 | 0.0076 | +0.0240 |
+| sf | 0.0017 | +0.0026 | 0.0089 | +0.0230 |
+| fs | 0.0015 | +0.0026 | 0.0080 | +0.0225 |
 
 A cell has flipped when a wake through the footer does not restore it. The margin bench holds VGND at each level (100 us at ff, 10 us elsewhere), wakes the bank and reads every cell, and prints the flip level with its resolution (13 to 16 mV). At tt, ss and sf no wake up to VDD minus 10 mV lost a cell, so the margin there is a lower bound. On a nominal die at fs, a 1 ms hold read the flip 26.5 mV below the 10 us hold (see `doc/notes.md`). VGND carries a reservoir of about 12 pF of NMOS gate, which holds the rise in one period from the trip to 28 to 30 mV at fs.
 
-The retention bench wakes the bank from the chip's side as soon as `valid` falls, and the sense_ramp bench ramps VGND through the sense pin from the tester's source across the trip at every corner, opens the tester's relay, wakes the bank with a read presented at the edge that samples `sleep` low (which must be dropped) and reads every word back. The read_timing bench times each amplifier's `sa_done` against the precharge start and the next column over ten reads at 50 MHz. Every row that names the extracted detector was met on its schematic, since the detector is not drawn yet. The evaluate bench also ran the case of `eval_clk` parked for 50 us before sleep, entering sleep in each phase of `eval_clk` with VGND at 0.1 VDD: `arm` stayed low until the synchroniser released it and `above` never rose.
+The retention bench wakes the bank from the chip's side as soon as `valid` falls, and the sense_ramp bench ramps VGND through the sense pin from the tester's source across the trip at every corner, opens the tester's relay, wakes the bank with a read presented at the edge that samples `sleep` low (which must be dropped) and reads every word back. The read_timing bench times each amplifier's `sa_done` against the precharge start and the next column over ten reads at 50 MHz. The evaluate bench also ran the case of `eval_clk` parked for 50 us before sleep, entering sleep in each phase of `eval_clk` with VGND at 0.1 VDD: `arm` stayed low until the synchroniser released it and `above` never rose.
 
 `eval_clk` must run while the bank is asleep. Stopped high or low, the detector makes no useful decision, and over 120 us at ff (`make eval_clk_long`) a stop in the high phase left `valid` at 1 while every cell collapsed (see `doc/notes.md`).
 
@@ -89,19 +91,19 @@ The detector spends most of the energy of a gated bank, so gating pays only wher
 | Figure | tt | ff |
 |---|---|---|
 | bank awake, footer on, clk parked | 6.6 nA | 537 nA |
-| detector energy per evaluation | 2.65 pJ | 3.52 pJ |
-| detector disarmed while the bank is awake | 0.23 nA | 0.31 nA |
-| trip after the sleep edge | none in 11 us (VGND 4 mV) | 35.5 us |
-| gated bank and detector | 1476 nA, evaluating | 205 nA, once the evaluations stopped |
-| saving against the bank awake | -22149% | 61.9% |
-| break-even sleep time | never while evaluating | 190 us |
-| logic cells, reported beside | 71 nA | 51 nA |
+| detector energy per evaluation | 2.96 pJ | 3.94 pJ |
+| detector disarmed while the bank is awake | 0.24 nA | 0.33 nA |
+| trip after the sleep edge | none in 11 us (VGND 4 mV) | 36.5 us |
+| gated bank and detector | 1649 nA, evaluating | 204 nA, once the evaluations stopped |
+| saving against the bank awake | -24763% | 61.9% |
+| break-even sleep time | never while evaluating | 218 us |
+| logic cells, reported beside | 80 nA | 51 nA |
 
-At tt the bank leaks 6.6 nA, and a detector that evaluates once per microsecond draws 220 times as much, so gating a typical die costs power until VGND reaches the trip. The logic cells that serve the detector alone draw ten times the bank's leakage there. At ff the VGND reservoir delays the trip to 35.5 us after gating, so the bank saves 62% of its leakage once the evaluations stop and gating pays after 190 us (12.6 us before the reservoir). The longest `eval_clk` period that still keeps the margin, and the break-even time at each corner, will come from the model.
+At tt the bank leaks 6.6 nA, and a detector that evaluates once per microsecond draws 250 times as much, so gating a typical die costs power until VGND reaches the trip. The logic cells that serve the detector alone draw ten times the bank's leakage there. At ff the VGND reservoir delays the trip to 36.5 us after gating, so the bank saves 62% of its leakage once the evaluations stop and gating pays after 218 us (12.6 us before the reservoir, on the schematic detector). The drawn detector spends 12% more per evaluation than its schematic did (2.65 and 3.52 pJ in the CI run of 0e977b0). The longest `eval_clk` period that still keeps the margin, and the break-even time at each corner, will come from the model.
 
 ## Detector operation
 
-The detector evaluates once per period of `eval_clk` while the bank is asleep. `sleep` and `test` reach the `eval_clk` domain through two flops, so the detector arms at the second rising edge of `eval_clk` after the clk edge that samples `sleep`, and the first decision comes at most 2.5 us after that edge. The retention margin counts one period of VGND rise between the tap crossing and the decision that sees it, which holds as long as VGND crosses no earlier than one period before the first decision. A reservoir of about 12 pF of NMOS gate on VGND keeps every crossing well after the first decision (the power bench at ff saw the trip 35.5 us after sleep), and it holds the rise in one period from the trip to 29 mV at fs. In each period the header feeds the ladder for the high phase and the comparator decides at the falling edge. Once `above` is set while asleep, `power` and `fire` stay low until wake, because `valid` is already clear.
+The detector evaluates once per period of `eval_clk` while the bank is asleep. `sleep` and `test` reach the `eval_clk` domain through two flops, so the detector arms at the second rising edge of `eval_clk` after the clk edge that samples `sleep`, and the first decision comes at most 2.5 us after that edge. The retention margin counts one period of VGND rise between the tap crossing and the decision that sees it, which holds as long as VGND crosses no earlier than one period before the first decision. A reservoir of about 12 pF of NMOS gate on VGND keeps every crossing well after the first decision (the power bench at ff saw the trip 36.5 us after sleep), and it holds the rise in one period from the trip to 29 mV at fs. In each period the header feeds the ladder for the high phase and the comparator decides at the falling edge. Once `above` is set while asleep, `power` and `fire` stay low until wake, because `valid` is already clear.
 
 In test mode the tester holds the sense pin at 0.90 V at 1.80 V and 27 C, and `above` is cleared in every high phase of `eval_clk`, so that each trial starts clear. One more ladder unit is switched in, which lowers every tap by 0.4 to 0.6 of a step, so a successive-approximation search that keeps each bit while `above` is set lands on the tap nearest to 0.50 VDD. The search still runs in the trim bench, not in the logic (see `signoff/pending`).
 

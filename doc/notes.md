@@ -25,9 +25,9 @@ Each entry gives what failed, why, and what was changed.
 - **Retention margin at fs.** At fs (1.62 V, 70 C) VGND rose 0.256 V in one evaluation period from the trip, with about 1.2 pF on VGND, and the margin missed by up to 64.8 mV over 5 samples. VGND now carries a reservoir of ten 40/4 NMOS gates, about 12 pF above threshold, which cuts the rise to 28 to 30 mV there. The margin at fs, judged by wake, is 143.7 to 172.5 mV over the same 5 samples (`signoff sim signoff/bomret.toml margin --corner fs --samples 5` on the circuit of 5fe7449). Half that reservoir gave 120.6 to 149.4 mV. The wake at ss went from 0.50 to 1.36 ns.
 - **Gated current from operating points.** At ff the gated operating point left every cell at its metastable point, with q and qb within a few nanovolts at 1.979 V, and the sign check still counted no errors. Both currents now come from transients started from the stored checkerboard. A cell whose nodes end within 10 mV counts as lost, and at ff all 256 are, because VGND settles near 1.716 V, above the flip level. The ratio is printed only when the current moved by less than 0.2% between the last two 8 us windows.
 - **Retention bench over its time limit in CI.** The chip's wake clock was a 50 MHz pulse source whose breakpoints every 10 ns ran through the whole 40 us of gating, and a retention run took 46 to 51 minutes here and more than its 60 minutes on the CI machine. The wake clock is now a function of time (a steep tanh of a sine), which sets no breakpoints, A run at tt took 33 minutes here beside four other simulations, and the bench is allowed 90. A step bound of 50 ns through gating was tried as well: the detector's `power` and `fire` then alternated by 20 mV from one time point to the next, and at tt and fs `valid` fell in the second gated interval (3.98 and 2.60 us after sleep) with VGND at 11 and 165 mV, so the bound stays 10 ns.
-- **Trip offset from the comparator clock wire.** In the first drawn detector the comparator clock `fire_d` ran beside `outn` for about 55 um on met3, which coupled 5.7 fF into `outn` against 1.9 fF into `outp`. Each firing pushed both outputs about 0.3 V above the supply, the untrimmed trip at tt moved from 0.501 to 0.5215 VDD, and the search landed on code 13 instead of 16. The clock now runs at least 2 um from both outputs, the two output tracks swap order so that each sees the clock alike (1.86 and 1.85 fF), and the drivers are mirrored to face the comparator, which shortened both outputs to about 13 fF. The untrimmed trip at tt is 0.49996 VDD on code 16.
-- **Ladder settling after extraction.** The first ladder was one row with the two halves alternating slot by slot, so every unit sat beside one at a very different voltage, and its 64 taps reached the trees through a channel of 64 met3 tracks. Extracted, the coupling between the halves was 189 fF and the fixed node at ss was still 0.0052 VDD short of its settled value at the decision (0.002 allowed). Dropping the couplings between ladder nodes from the netlist halved that error. The ladder is now four rows in ABBA order of halves with a guard ring between rows (1.1 fF between the halves), and its taps land over the tree inputs. The error is now 0.0026 VDD at ss, still over the row, and the rest of the excess is not traced yet (see `signoff/pending`).
-- **Kick through the input-pair dummies.** The first drawn comparator made each half of its input pair one four-finger device whose end dummies had their gates tied to the pair's drains, so the dummy beside the fixed node's fingers carried `xp` next to the input gate, about 1 fF of coupling. Extracted, the kick at tt was 0.0060 VDD against 0.005 allowed (the schematic kicked at most 0.0035 VDD over every corner and sample in the CI run of 0e977b0). The dummies are now separate devices with every terminal on vss, which halved that coupling, and the kick on a nominal die is 0.0039 VDD at tt and 0.0048 VDD at ff (`signoff sim signoff/bomret.toml trim --corner ff --samples 0`, on the circuit committed after 02cde74).
+- **Trip offset from the comparator clock wire.** In the first drawn detector the comparator clock `fire_d` ran beside `outn` for about 55 um on met3, which coupled 5.7 fF into `outn` against 1.9 fF into `outp`. Each firing pushed both outputs about 0.3 V above the supply, the untrimmed trip at tt moved from 0.501 to 0.5215 VDD, and the search landed on code 13 instead of 16. The clock now runs at least 2 um from both outputs, the two output tracks swap order so that each sees the clock alike (1.86 and 1.85 fF), and the drivers are mirrored to face the comparator, which shortened both outputs to about 13 fF. A nominal die at tt then trimmed to code 16 with the trip at 0.49996 VDD (`signoff sim signoff/bomret.toml trim --corner tt --samples 0` on the circuit of 02cde74).
+- **Ladder settling after extraction.** The first ladder was one row with the two halves alternating slot by slot, so every unit sat beside one at a very different voltage, and its 64 taps reached the trees through a channel of 64 met3 tracks. Extracted, the coupling between the halves was 189 fF and the fixed node at ss was still 0.0052 VDD short of its settled value at the decision (0.002 allowed). Dropping the couplings between ladder nodes from the netlist halved that error. The ladder is now four rows in ABBA order of halves with a guard ring between rows (1.1 fF between the halves), and its taps land over the tree inputs. The error is now 0.0026 VDD at ss in the CI run of 2d84f2e, still over the row, and the rest of the excess is not traced yet (see `signoff/pending`).
+- **Kick through the input-pair dummies.** The first drawn comparator made each half of its input pair one four-finger device whose end dummies had their gates tied to the pair's drains, so the dummy beside the fixed node's fingers carried `xp` next to the input gate, about 1 fF of coupling. Extracted, the kick at tt was 0.0060 VDD against 0.005 allowed (the schematic kicked at most 0.0035 VDD over every corner and sample in the CI run of 0e977b0). The dummies are now separate devices with every terminal on vss, which halved that coupling, and the kick over every corner and sample is 0.0026 to 0.0049 VDD in the CI run of 2d84f2e.
 
 ## Cell flip level
 
@@ -107,18 +107,18 @@ Every figure is in VDD, from `signoff sim signoff/bomret.toml trim --corner ss` 
 
 ## Run times
 
-The whole of `.ci/run` on a clean clone of 0e977b0 took 4734 s of wall time on eight cores. Up to three other simulations of ours shared the machine in its first 50 minutes, so the figures below, each from a run's first to its last file, are upper bounds.
+The whole of `.ci/run` on a clean clone of 2d84f2e took 4592 s of wall time on eight cores, with nothing else of ours running. Each figure below runs from a run's first to its last file.
 
 | Bench | Minutes per run | Runs in CI | CPU minutes in CI |
 |---|---|---|---|
-| retention | 46 to 51 | 5 | 245 |
-| margin | 2.4 to 7.8 | 25 | 99 |
-| trim | 1.5 to 2.3 | 50 | 93 |
-| sense_ramp | 9.6 to 10.8 | 5 | 51 |
-| eval_clk_stopped | 21 | 1 | 21 |
-| power | 3.7 to 7.0 | 2 | 11 |
-| evaluate | 4.4 | 1 | 4 |
-| read_timing | 1.7 | 2 | 3 |
-| vgnd_load, tap_settling, noise, standby, gated, wake | 0.1 to 0.8 | 17 | 8 |
+| retention | 29.0 to 32.9 | 5 | 157 |
+| trim | 2.0 to 4.6 | 50 | 155 |
+| margin | 2.8 to 7.4 | 25 | 103 |
+| sense_ramp | 8.1 to 10.1 | 5 | 45 |
+| eval_clk_stopped | 19.2 | 1 | 19 |
+| power | 2.5 to 6.6 | 2 | 9 |
+| evaluate | 4.5 | 1 | 5 |
+| read_timing | 1.5 | 2 | 3 |
+| tap_settling, vgnd_load, standby, noise, gated, wake | 0.1 to 0.9 | 17 | 7 |
 
-The total is about 535 CPU minutes, against 357 on d9ae053, and CI missed its aim of 30 minutes by 49 minutes. The retention runs are the critical path and the largest share. They no longer run a probe, because the chip's side of the deck wakes the bank when `valid` falls, but that wake uses a 50 MHz pulse source whose breakpoints every 10 ns run through the whole gated time, and a retention run grew from about 37 to about 48 minutes. A clock made from a sine of time would remove those breakpoints. It was written after this run had started, and was not committed because it has not run through CI. Each whole-circuit ngspice run holds about 2.3 to 2.9 GB, so eight at once come close to the machine's 23 GB. Every bank deck spends about 90 s building the bank's 2,000 transistors before the first time point, which is why the margin bench runs all its levels, both patterns and the rise in one ngspice run.
+The total is about 503 CPU minutes, against 535 in the run of 0e977b0, and CI still misses its aim of 30 minutes by 47 minutes. The wake clock without breakpoints cut a retention run from 46 to 51 minutes to 29 to 33, while the extracted detector made each trim run slower (2.0 to 4.6 minutes against 1.5 to 2.3) and the drawn detector's own sign-off, with its two planted faults, adds about 3 minutes after the macro's. About 3.5 minutes of every whole-circuit run go to building the circuit before the first time point. A retention deck at tt that only built the circuit took 218 s, of which 217 s were ngspice's subcircuit and parameter expansion, spent in string comparisons. Each whole-circuit ngspice run holds about 2.9 GB. A transient point of the whole circuit takes about 6 Newton iterations, and on the first 0.6 us of the retention deck neither a reltol of 2e-3, a larger abstol or vntol, nor Gear integration lowered the run time by more than 5%.
