@@ -16,12 +16,19 @@ proc detector_pin_centre {cell port x y} {
 
 proc detector_place {cell x y} {
     load detector
-    box values 0 0 0 0
     if {[info exists ::mirrored($cell)]} {
+        box values 0 0 0 0
         getcell $cell h child 0 0 parent [layout_um [expr {$x + $::mirrored($cell)}]]um [layout_um $y]um
     } else {
-        getcell $cell child 0 0 parent [layout_um $x]um [layout_um $y]um
+        layout_place $cell $cell $x $y
     }
+}
+
+# One kit device from its generator, as the subcell NAME with its origin at (x, y)
+proc detector_kit_cell {name device parameters x y} {
+    cellname rename [magic::gencell_makecell sky130::$device {*}$parameters] $name
+    load detector
+    layout_place $name $name $x $y
 }
 
 # Label a top-level port on a met2 square centred at (x, y)
@@ -173,13 +180,8 @@ proc draw_detector {} {
     # One more ladder unit between head and top, placed above the drivers.
     set unit_x [expr {$drive_x + 6.0}]
     set unit_y 40.0
-    set generated [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
-        w 0.35 l 4.8 nx 1 guard 1 vias 1 viagr 100]
-    cellname rename $generated detector_test_unit
-    load detector
-    box values 0 0 0 0
-    getcell detector_test_unit child 0 0 parent [layout_um $unit_x]um [layout_um $unit_y]um
-    load detector
+    detector_kit_cell detector_test_unit sky130_fd_pr__res_high_po_0p35 \
+        {w 0.35 l 4.8 nx 1 guard 1 vias 1 viagr 100} $unit_x $unit_y
     set low [expr {$unit_y - 4.2}]
     set high [expr {$unit_y + 4.2}]
     layout_via1 $unit_x $low
@@ -213,14 +215,9 @@ proc draw_detector {} {
     lassign [detector_pin_centre ladder n93 0 $ladder_y] ladder_x node_y
     layout_wire m2 0.5 $ladder_x $node_y $node_x $node_y
     layout_wire m2 0.5 $node_x $top $node_x $node_y
-    set generated [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 11 l 11]
-    cellname rename $generated detector_filter
-    load detector
     set filter_x 137.0
     set filter_y 50.0
-    box values 0 0 0 0
-    getcell detector_filter child 0 0 parent [layout_um $filter_x]um [layout_um $filter_y]um
-    load detector
+    detector_kit_cell detector_filter sky130_fd_pr__cap_mim_m3_1 {w 11 l 11} $filter_x $filter_y
     layout_wire m4 0.6 [expr {$filter_x - 3.0}] [expr {$filter_y + 5.0}] [expr {$filter_x - 3.0}] 58.0
     layout_wire m4 0.6 [expr {$filter_x - 3.0}] 58.0 [expr {$node_x - 0.7}] 58.0
     layout_via3 [expr {$node_x - 0.7}] 58.0
