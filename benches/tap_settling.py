@@ -38,7 +38,7 @@ def settled_levels(corner):
              DC_FIXTURE, ".control", "set num_threads=1",
              f"alterparam vrun = {corner['vdd']}"]
     # The whole ladder current runs through the shorting switch and through the powered units
-    # above n93, whose mean drop stands for one unit; the top tree feeds n(186 - code).
+    # above n93, whose mean drop stands for one unit. The top tree feeds n(186 - code).
     for code in CODES:
         lines += [f"let trial = {code}", SET_BITS, "reset", "op", f"let node{code} = v(xdetector.n93)",
                   f'echo "node{code} = $&node{code}"',

@@ -7,7 +7,7 @@ EVAL_PERIOD = 1e-6
 EVAL_LEAD = 5e-9        # eval_clk rises this long before the edge that samples sleep
 TRIM_CODE = 15          # where the search lands with no offset
 READ_BEFORE_EDGE = 0.5e-9
-MAX_STEP = 10e-9          # through gating too; 50 ns let the detector ring and set above falsely
+MAX_STEP = 10e-9          # through gating too, see the retention entry of the design notes
 
 PINS = ["clk", "rst_n", "en", "we"] + [f"addr{k}" for k in range(6)] + [f"wdata{k}" for k in range(4)] \
     + ["sleep", "validate", "eval_clk"] + [f"trim{k}" for k in range(5)] + ["test"]

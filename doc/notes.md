@@ -24,7 +24,7 @@ Each entry gives what failed, why, and what was changed.
 - **Periphery leakage at ff.** With 0.15 um PMOS in the periphery the gated bank drew 68% of its ungated current at ff, 70 C. The periphery PMOS are now 0.18 um long (0.67 against 32 nA/um), which brought the ratio to about 5%.
 - **Retention margin at fs.** At fs (1.62 V, 70 C) VGND rose 0.256 V in one evaluation period from the trip, with about 1.2 pF on VGND, and the margin missed by up to 64.8 mV over 5 samples. VGND now carries a reservoir of ten 40/4 NMOS gates, about 12 pF above threshold, which cuts the rise to 28 to 30 mV there. The margin at fs, judged by wake, is 143.7 to 172.5 mV over the same 5 samples (`signoff sim signoff/bomret.toml margin --corner fs --samples 5` on the circuit of 5fe7449). Half that reservoir gave 120.6 to 149.4 mV. The wake at ss went from 0.50 to 1.36 ns.
 - **Gated current from operating points.** At ff the gated operating point left every cell at its metastable point, with q and qb within a few nanovolts at 1.979 V, and the sign check still counted no errors. Both currents now come from transients started from the stored checkerboard. A cell whose nodes end within 10 mV counts as lost, and at ff all 256 are, because VGND settles near 1.716 V, above the flip level. The ratio is printed only when the current moved by less than 0.2% between the last two 8 us windows.
-- **Retention bench over its time limit in CI.** The chip's wake clock was a 50 MHz pulse source whose breakpoints every 10 ns ran through the whole 40 us of gating, and a retention run took 46 to 51 minutes here and more than its 60 minutes on the CI machine. The wake clock is now a function of time (a steep tanh of a sine), which sets no breakpoints, A run at tt took 33 minutes here beside four other simulations, and the bench is allowed 90. A step bound of 50 ns through gating was tried as well: the detector's `power` and `fire` then alternated by 20 mV from one time point to the next, and at tt and fs `valid` fell in the second gated interval (3.98 and 2.60 us after sleep) with VGND at 11 and 165 mV, so the bound stays 10 ns.
+- **Retention bench over its time limit in CI.** The chip's wake clock was a 50 MHz pulse source whose breakpoints every 10 ns ran through the whole 40 us of gating, and a retention run took 46 to 51 minutes here and more than its 60 minutes on the CI machine. The wake clock is now a function of time (a steep tanh of a sine), which sets no breakpoints, A run at tt took 33 minutes here beside four other simulations, and the bench is allowed 90. A step bound of 50 ns through gating was tried as well. The detector's `power` and `fire` then alternated by 20 mV from one time point to the next, and at tt and fs `valid` fell in the second gated interval (3.98 and 2.60 us after sleep) with VGND at 11 and 165 mV. Those runs had the schematic detector without its wire estimates, and the runs at 10 and 20 ns that kept `valid` had the extracted one, so the cause was not separated. The bound stays 10 ns, where no false trip was seen.
 - **Trip offset from the comparator clock wire.** In the first drawn detector the comparator clock `fire_d` ran beside `outn` for about 55 um on met3, which coupled 5.7 fF into `outn` against 1.9 fF into `outp`. Each firing pushed both outputs about 0.3 V above the supply, the untrimmed trip at tt moved from 0.501 to 0.5215 VDD, and the search landed on code 13 instead of 16. The clock now runs at least 2 um from both outputs, the two output tracks swap order so that each sees the clock alike (1.86 and 1.85 fF), and the drivers are mirrored to face the comparator, which shortened both outputs to about 13 fF. A nominal die at tt then trimmed to code 16 with the trip at 0.49996 VDD (`signoff sim signoff/bomret.toml trim --corner tt --samples 0` on the circuit of 02cde74).
 - **Ladder settling after extraction.** The first ladder was one row with the two halves alternating slot by slot, so every unit sat beside one at a very different voltage, and its 64 taps reached the trees through a channel of 64 met3 tracks. Extracted, the coupling between the halves was 189 fF and the fixed node at ss was still 0.0052 VDD short of its settled value at the decision (0.002 allowed). Dropping the couplings between ladder nodes from the netlist halved that error. The ladder is now four rows in ABBA order of halves with a guard ring between rows (1.1 fF between the halves), and its taps land over the tree inputs. The error is now 0.0026 VDD at ss in the CI run of 2d84f2e, still over the row, and the rest of the excess is not traced yet (see `signoff/pending`).
 - **Kick through the input-pair dummies.** The first drawn comparator made each half of its input pair one four-finger device whose end dummies had their gates tied to the pair's drains, so the dummy beside the fixed node's fingers carried `xp` next to the input gate, about 1 fF of coupling. Extracted, the kick at tt was 0.0060 VDD against 0.005 allowed (the schematic kicked at most 0.0035 VDD over every corner and sample in the CI run of 0e977b0). The dummies are now separate devices with every terminal on vss, which halved that coupling, and the kick over every corner and sample is 0.0026 to 0.0049 VDD in the CI run of 2d84f2e.
