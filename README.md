@@ -115,6 +115,8 @@ The detector is drawn in Magic from the kit's device generators by the scripts i
 
 ![Detector layout](doc/detector_layout.png)
 
+The plot is drawn from the built GDS by `scripts/plot_layout.py`.
+
 - The ladder is four rows of vertical res_high_po units in ABBA order of halves: from the bottom, the upper half's last 46 units, the lower half's first 46, the rest of the lower half and the rest of the upper half. Neighbours in a row are one unit apart in voltage, a vss guard ring separates the rows, and the two halves share one centroid (within 0.004% of a row pitch in y, exactly in x). Each row has a dummy unit at both ends.
 - The ladder's 64 trim taps come out at exactly the x of the tap trees' inputs, so each tap reaches its tree on a straight met2 wire of 1 um.
 - The comparator's input pair is two fingers a side in a common-centroid row (inp, inn, inn, inp around the tail), with separate dummies tied to vss at both ends of each side. The comparator sits under the fixed node's wire, with the latch and the drivers (mirrored so that their outputs face the comparator) beside it.
