@@ -1,0 +1,10 @@
+set ::clock_tree_built 1
+source $::env(BOMRET_SDC)
+
+repair_timing_helper
+
+set result [catch { detailed_placement } message]
+if { $result != 0 } {
+  error "Detailed placement failed after timing repair: $message"
+}
+check_placement -verbose
