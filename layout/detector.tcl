@@ -181,9 +181,9 @@ proc draw_detector {} {
     set unit_x [expr {$drive_x + 6.0}]
     set unit_y 40.0
     detector_kit_cell detector_test_unit sky130_fd_pr__res_high_po_0p35 \
-        {w 0.35 l 4.8 nx 1 guard 1 vias 1 viagr 100} $unit_x $unit_y
-    set low [expr {$unit_y - 4.2}]
-    set high [expr {$unit_y + 4.2}]
+        [list w 0.35 l [ladder_length] nx 1 guard 1 vias 1 viagr 100] $unit_x $unit_y
+    set low [expr {$unit_y - [ladder_end] - 1.8}]
+    set high [expr {$unit_y + [ladder_end] + 1.8}]
     layout_via1 $unit_x $low
     layout_via1 $unit_x $high
 

@@ -1,19 +1,44 @@
 source [file join [file dirname [info script]] common.tcl]
 
+# UNIT
+# Offsets from a row's centre line follow the generated unit: its end contacts
+# span end - 0.08 to end + 2.08, and its guard ring starts at end + 2.56.
+proc ladder_length {} {
+    return 4.3
+}
+
+proc ladder_end {} {
+    return [expr {[ladder_length] / 2.0}]
+}
+
+proc ladder_half_row {} {
+    return [expr {[ladder_end] + 2.91}]
+}
+
+proc ladder_track_pitch {} {
+    return 0.35
+}
+
 # ROW PLAN
 # From the bottom: upper, lower, lower, upper. Each row gives its centre line,
 # first unit, unit count, first slot, slot step and the end of its first node.
 # Row 1 clears the 32 fan-out tracks below it, and rows 2 and 3 hold the
-# 32-track channel between them. Rows 1 and 2 are 47/46 of a row pitch apart,
-# which leaves the halves' centroids 0.4 nm apart in y; in x they coincide,
-# because both rows of 46 give slot 47 to a dummy.
+# 32-track channel between them, each row's edge 0.29 from the nearest track's centre.
+# Rows 1 and 2 are 47/46 of a row pitch apart, which puts the halves' centroids
+# at the same height; in x they coincide, because both rows of 46 give slot 47 to a dummy.
 proc ladder_rows {} {
-    return {
-        {17.45 140 46 1 1 top}
-        {28.30 0 46 46 -1 top}
-        {50.35 46 47 1 1 bottom}
-        {60.97 93 47 47 -1 bottom}
-    }
+    set pitch [expr {2 * [ladder_half_row]}]
+    set tracks [expr {31 * [ladder_track_pitch]}]
+    set clear [expr {[ladder_half_row] + 0.29}]
+    set y0 [layout_um [expr {1.0 + $tracks + $clear}]]
+    set y1 [layout_um [expr {$y0 + $pitch * 47 / 46.0}]]
+    set y2 [layout_um [expr {$y1 + 2 * $clear + $tracks}]]
+    set y3 [layout_um [expr {$y2 + $pitch}]]
+    return [list \
+        [list $y0 140 46 1 1 top] \
+        [list $y1 0 46 46 -1 top] \
+        [list $y2 46 47 1 1 bottom] \
+        [list $y3 93 47 47 -1 bottom]]
 }
 
 proc ladder_row_y {row} {
@@ -31,14 +56,16 @@ proc ladder_other {side} {
 # met1 bar over the end contacts between x0 and x1
 proc ladder_bar {yc side x0 x1} {
     set sign [expr {$side eq "top" ? 1 : -1}]
-    layout_box m1 [expr {min($x0, $x1) - 0.125}] [expr {$yc + $sign * 4.0}] \
-        [expr {max($x0, $x1) + 0.125}] [expr {$yc + $sign * 4.45}]
+    set end [ladder_end]
+    layout_box m1 [expr {min($x0, $x1) - 0.125}] [expr {$yc + $sign * ($end + 1.6)}] \
+        [expr {max($x0, $x1) + 0.125}] [expr {$yc + $sign * ($end + 2.05)}]
 }
 
 proc draw_ladder {} {
     set ring [expr {[ladder_slot_x 48] + 0.74}]   ;# right side of the guard rings
     set width 82.5
-    set track_pitch 0.35
+    set unit_end [ladder_end]
+    set track_pitch [ladder_track_pitch]
 
     set ports {}
     for {set node 0} {$node < 32} {incr node} {lappend ports $node}
@@ -48,7 +75,7 @@ proc draw_ladder {} {
     # UNIT ROWS
     # 49 slots a row: slots 0 and 48 are dummies, and so is slot 47 in the rows of 46.
     set generated [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
-        w 0.35 l 4.8 nx 49 guard 1 vias 1 viagr 100]
+        w 0.35 l [ladder_length] nx 49 guard 1 vias 1 viagr 100]
     cellname rename $generated ladder_units
     load ladder
     set row 0
@@ -64,8 +91,10 @@ proc draw_ladder {} {
         for {set slot 0} {$slot < 49} {incr slot} {
             if {$slot in $used} {continue}
             set x [ladder_slot_x $slot]
-            layout_box locali [expr {$x - 0.175}] [expr {$yc + 4.48}] [expr {$x + 0.175}] [expr {$yc + 4.96}]
-            layout_box locali [expr {$x - 0.175}] [expr {$yc - 4.96}] [expr {$x + 0.175}] [expr {$yc - 4.48}]
+            foreach sign {1 -1} {
+                layout_box locali [expr {$x - 0.175}] [expr {$yc + $sign * ($unit_end + 2.08)}] \
+                    [expr {$x + 0.175}] [expr {$yc + $sign * ($unit_end + 2.56)}]
+            }
         }
 
         # Node first+k is on the low end of unit k, and the low ends alternate.
@@ -95,15 +124,15 @@ proc draw_ladder {} {
     # JUMPERS BETWEEN ROWS
     foreach node {46 93} row {2 3} {
         lassign $end($node) yc - x
-        layout_box m1 [expr {$x - 0.125}] [expr {$yc + 2.345}] \
-            [expr {$x + 0.125}] [expr {[ladder_row_y $row] - 2.345}]
+        layout_box m1 [expr {$x - 0.125}] [expr {$yc + $unit_end - 0.055}] \
+            [expr {$x + 0.125}] [expr {[ladder_row_y $row] - $unit_end + 0.055}]
     }
 
     # n140 runs down the left edge on met2, clear of the lower rows.
     set x140 [ladder_slot_x 1]
     set y140 {}
     foreach row {0 3} {
-        set y [expr {[ladder_row_y $row] + 4.2}]
+        set y [expr {[ladder_row_y $row] + $unit_end + 1.8}]
         lappend y140 $y
         layout_via1_along $x140 $y h h 0.18
         layout_box m2 0 [expr {$y - 0.13}] [expr {$x140 + 0.18}] [expr {$y + 0.13}]
@@ -138,7 +167,7 @@ proc draw_ladder {} {
     }
 
     # Lower taps rise into the channel and run right to columns beside rows 2 and 1.
-    set channel [expr {[ladder_row_y 1] + 5.6}]
+    set channel [expr {[ladder_row_y 1] + [ladder_half_row] + 0.29}]
     for {set node 0} {$node < 32} {incr node} {
         set track($node) [expr {$channel + $track_pitch * (31 - $node)}]
     }
@@ -149,7 +178,7 @@ proc draw_ladder {} {
         lassign $end($node) yc side xpad xtap
         set y $track($node)
         set x $column($node)
-        set yend [expr {$side eq "top" ? $yc + 4.225 : $yc - 4.225}]
+        set yend [expr {$side eq "top" ? $yc + $unit_end + 1.825 : $yc - $unit_end - 1.825}]
         if {$node in {0 186}} {
             ladder_bar $yc $side $xpad [expr {$xtap - 0.025}]
         }
@@ -163,8 +192,8 @@ proc draw_ladder {} {
 
     # SUBSTRATE TIE
     # A met1 strap joins the rings; the vss strip stops short of the channel.
-    set bottom [expr {[ladder_row_y 0] - 5.02}]
-    set top [expr {[ladder_row_y 3] + 5.02}]
+    set bottom [expr {[ladder_row_y 0] - $unit_end - 2.62}]
+    set top [expr {[ladder_row_y 3] + $unit_end + 2.62}]
     layout_box m1 [expr {$ring - 0.115}] $bottom [expr {$ring + 0.6}] $top
     set strip_top [expr {$channel - 0.6}]
     for {set y [expr {$bottom + 0.3}]} {$y < $strip_top - 0.3} {set y [expr {$y + 0.8}]} {
