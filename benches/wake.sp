@@ -40,7 +40,9 @@ set num_threads=1
 tran 50p 30n
 let half = 0.5*v(vddl)[0]
 meas tran t_on when v(footer_on)=$&half rise=1
-meas tran t_low when v(vgnd)=0.05 fall=1
+* The fall is searched from the footer_on edge on, so a VGND that is already low
+* there (a footer that conducts while asleep) gives no value.
+meas tran t_low when v(vgnd)=0.05 fall=1 td=$&t_on
 let wake_ns = (t_low - t_on)*1e9
 echo "wake_ns = $&wake_ns"
 .endc
