@@ -35,7 +35,7 @@ xhdr head hdr_g vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.
 * In test mode one more ladder unit lowers every tap by 0.4 to 0.6 of a step,
 * so the search, which keeps the highest tap below the forced pin, lands on the
 * nearest tap. Outside test mode the switch shorts it.
-xrtest head top vss sky130_fd_pr__res_high_po w=0.35 l=4.8
+xrtest head top vss sky130_fd_pr__res_high_po w=0.35 l=4.3
 * at most about 0.04 of a unit, with the resistors low at ss and 0 C, against the 0.05 allowed
 xshort head shift top vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
@@ -44,7 +44,7 @@ xladder n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n2
 xtaps top n155 n156 n157 n158 n159 n160 n161 n162 n163 n164 n165 n166 n167 n168 n169 n170 n171 n172 n173 n174 n175 n176 n177 n178 n179 n180 n181 n182 n183 n184 n185 n186 n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20 n21 n22 n23 n24 n25 n26 n27 n28 n29 n30 n31 sel0 sel1 sel2 sel3 sel4 vdd vss tap_select
 
 * TAP FILTER
-* The ladder drives n93 through about 0.22 MOhm. A MIM capacitor holds it
+* The ladder drives n93 through about 0.2 MOhm. A MIM capacitor holds it
 * against the comparator kickback with the same value at every code, where a
 * MOS gate near threshold at the low codes did not.
 * 11 x 11 um, near 0.25 pF, settles within the 500 ns power phase at ss
