@@ -43,7 +43,7 @@ Xlogic clk rst_n tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low
 + tie_low tie_low sleep tie_low eval_clk tie_low tie_high tie_high tie_high tie_high tie_low above
 + tie_low tie_low tie_low tie_low row0 row1 row2 row3 col0 col1 col2 col3 din0 din1 din2 din3
 + pre_n wl_en we_en sa_en footer_on power fire arm shift select0 select1 select2 select3 select4 valid
-+ vdd_logic vss bomret_logic
++ code0 code1 code2 code3 code4 done vdd_logic vss bomret_logic
 Xdetector sense power fire arm shift select0 select1 select2 select3 select4 above vdd_detector vss detector
 Xload above vss vss vdd vdd above_n sky130_fd_sc_hd__inv_1
 

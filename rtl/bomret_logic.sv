@@ -26,7 +26,9 @@ module bomret_logic (
   output logic       arm,
   output logic       shift,
   output logic [4:0] select,
-  output logic       valid
+  output logic       valid,
+  output logic [4:0] code,
+  output logic       done
 );
 
   // INPUT REGISTERS
@@ -135,7 +137,26 @@ module bomret_logic (
   assign arm   = armed & ~(test_q & eval_clk);
   assign shift = test_q;
 
-  // TRIM
-  assign select = trim;
+  // TRIM SEARCH
+  // One trial per eval_clk period from the edge that raises test_q, most
+  // significant bit first. The bit is kept when above is set at the next rising
+  // edge. arm falls at that same edge and clears above, but only through the arm
+  // gate and the detector's latch reset, several gate delays after the edge, so
+  // the flops capture the decision of the trial that just ended.
+  logic [4:0] trial;                       // one-hot bit under test
+
+  always_ff @(posedge eval_clk or negedge test_clear_n) begin
+    if (!test_clear_n) begin
+      code  <= '0;
+      trial <= 5'b10000;
+      done  <= 1'b0;
+    end else if (test_q && !done) begin
+      if (above) code <= code | trial;
+      trial <= trial >> 1;
+      done  <= trial[0];
+    end
+  end
+
+  assign select = test ? code | trial : trim;
 
 endmodule

@@ -19,6 +19,7 @@ FINE_BELOW = 0.0045         # of vdd below the coarse trip
 FINE_ABOVE = 0.0045
 FINE_RATE = 0.0005
 SAVED = ["v(vgnd)", "v(fire)", "v(above)", "v(xdetector.n93)", "v(xdetector.outp)", "v(xdetector.outn)"]
+SEARCH_SAVED = SAVED + [f"v(code{k})" for k in range(5)] + ["v(done)"]
 SEARCH_VDD = 1.8
 SEARCH_TEMP = 27
 
@@ -58,7 +59,7 @@ Xbank_load vgnd vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 Xlogic clk rst_n {tied} sleep tie_low eval_clk test trim0 trim1 trim2 trim3 trim4 above
 + tie_low tie_low tie_low tie_low row0 row1 row2 row3 col0 col1 col2 col3 din0 din1 din2 din3
 + pre_n wl_en we_en sa_en footer_on power fire arm shift sel0 sel1 sel2 sel3 sel4 valid
-+ vdd vss bomret_logic_cone
++ code0 code1 code2 code3 code4 done vdd vss bomret_logic_cone
 Xdetector vgnd power fire arm shift sel0 sel1 sel2 sel3 sel4 above vdd vss detector
 Xload above vss vss vdd vdd above_n sky130_fd_sc_hd__inv_1
 """
@@ -70,15 +71,20 @@ SET_BITS = "\n".join(
     f"let b{k} = floor(trial / {2 ** k}) - 2 * floor(trial / {2 ** (k + 1)})\n"
     f"alterparam code{k} = $&b{k}" for k in range(5))
 
-# Each trial arms at the second rising edge, decides at 1.6 us and is read before the
-# next rising edge, whose high phase must clear the latch again.
+READ_CODE = "\n".join(
+    f"meas tran code_bit{k} find v(code{k}) at=6.3u\n"
+    f"let code = code + {2 ** k} * (code_bit{k} gt {{half}})" for k in range(5))
+
+READ_CLEAR = "\n".join(
+    f"meas tran above_cleared{trial} find v(above) at={2.3 + trial:.1f}u\n"
+    f"let clear_failures = clear_failures + (above_cleared{trial} gt {{half}})" for trial in range(5))
+
+# The logic's search arms at the second rising edge of eval_clk (1.1 us), decides
+# at every falling edge from 1.6 us, reads above at the next rising edge and
+# raises done at 6.1 us. Each trial's latch must be clear 0.2 us into the next
+# high phase.
 SEARCH = """\
-let code = 0
-let bit = 16
-let trials = 0
-let clear_failures = 0
-while trials lt 5
-let trial = code + bit
+let trial = 0
 {bits}
 alterparam testmode = 1
 alterparam vrun = {vdd}
@@ -86,19 +92,22 @@ alterparam vstart = {level}
 alterparam vstop = {level}
 reset
 option temp = {temp}
-tran 5n 2.3u
-meas tran above_read find v(above) at=2.05u
-meas tran above_cleared find v(above) at=2.3u
-if above_read gt {half}
-let code = trial
-end
-if above_cleared gt {half}
-let clear_failures = clear_failures + 1
-end
-let bit = bit / 2
-let trials = trials + 1
+tran 5n 6.4u
+let code = 0
+{read_code}
+meas tran done_early find v(done) at=5.9u
+meas tran done_end find v(done) at=6.3u
+let search_done = (done_early lt {half}) * (done_end gt {half})
+let clear_failures = 0
+{read_clear}
+if code gt 0
+meas tran above_at when v(above)={half} rise=1
+let decided_at = 1.6e-6 + 1e-6 * floor((above_at - 1.6e-6) / 1e-6)
+let decide_s = above_at - decided_at
+echo "decide_s = $&decide_s"
 end
 echo "trim_code = $&code"
+echo "search_done = $&search_done"
 echo "test_clear_failures = $&clear_failures"
 """
 
@@ -126,8 +135,9 @@ def deck(title, corner, root, control, saved):
 
 def search_control():
     """Trim search at 1.80 V and 27 C with the pin forced to half the supply, most significant bit first."""
-    return SEARCH.format(bits=SET_BITS, vdd=SEARCH_VDD, level=SEARCH_VDD / 2, temp=SEARCH_TEMP,
-                         half=SEARCH_VDD / 2)
+    half = SEARCH_VDD / 2
+    return SEARCH.format(bits=SET_BITS, vdd=SEARCH_VDD, level=half, temp=SEARCH_TEMP, half=half,
+                         read_code=READ_CODE.format(half=half), read_clear=READ_CLEAR.format(half=half))
 
 
 def ramp_control(vdd, temp, code, bottom, periods, rate, wave_file):
@@ -217,9 +227,9 @@ def trim_and_ramp(corner, root, untrimmed_code=None, name="trim", fine=True):
     for label, code in codes.items():
         bottom = f"(0.40 + 0.2 * {code} / 31 - {COARSE_WINDOW})"
         control.append(ramp_control(vdd, temp, code, bottom, coarse_periods, COARSE_RATE, f"{label}_coarse.txt"))
-    log = ngspice(deck("trim search and coarse ramps", corner, root, "\n".join(control), SAVED),
+    log = ngspice(deck("trim search and coarse ramps", corner, root, "\n".join(control), SEARCH_SAVED),
                   corner["dir"], f"{name}_coarse")
-    code = int(printed(log, "trim_code"))
+    code = searched(log)
     clear_failures = int(printed(log, "test_clear_failures"))
     numbers = {"trimmed": code}
     if untrimmed_code is not None:
@@ -244,3 +254,20 @@ def trim_and_ramp(corner, root, untrimmed_code=None, name="trim", fine=True):
         if trips[label].resolution > FINE_RATE * 1.05:
             raise BenchError(f"{label} ramp resolved the trip to {trips[label].resolution:.5f} VDD only")
     return code, trips, waves, clear_failures
+
+
+def search_code(corner, root, name="search"):
+    """Trim search alone at 1.80 V and 27 C; returns the code and the decision delay of the last kept trial.
+
+    The delay is None when no trial was kept (code 0).
+    """
+    log = ngspice(deck("trim search", corner, root, search_control(), SEARCH_SAVED), corner["dir"], name)
+    code = searched(log)
+    return code, (printed(log, "decide_s") if code else None)
+
+
+def searched(log):
+    """The code that the logic's search returned; a search that did not raise done on time raises."""
+    if printed(log, "search_done") != 1:
+        raise BenchError("the search did not raise done after its fifth trial")
+    return int(printed(log, "trim_code"))

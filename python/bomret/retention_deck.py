@@ -11,10 +11,11 @@ MAX_STEP = 10e-9          # through gating too, see the retention entry of the d
 
 PINS = ["clk", "rst_n", "en", "we"] + [f"addr{k}" for k in range(6)] + [f"wdata{k}" for k in range(4)] \
     + ["sleep", "validate", "eval_clk"] + [f"trim{k}" for k in range(5)] + ["test"]
-OUTPUTS = [f"rdata{k}" for k in range(4)] + ["valid"]
+OUTPUTS = [f"rdata{k}" for k in range(4)] + ["valid"] + [f"code{k}" for k in range(5)] + ["done"]
 PORTS = (["clk", "rst_n", "en", "we"] + [f"addr{k}" for k in range(6)] + [f"wdata{k}" for k in range(4)]
          + [f"rdata{k}" for k in range(4)] + ["sleep", "validate", "eval_clk", "valid"]
-         + [f"trim{k}" for k in range(5)] + ["test", "sense", "vdd", "vss"])
+         + [f"trim{k}" for k in range(5)] + ["test"] + [f"code{k}" for k in range(5)]
+         + ["done", "sense", "vdd", "vss"])
 ROWS = COLUMNS = 16
 
 

@@ -33,6 +33,8 @@ module tb_bomret_logic;
   logic       shift;
   logic [4:0] select;
   logic       valid;
+  logic [4:0] code;
+  logic       done;
 
   int passed = 0;
   int failed = 0;
@@ -41,7 +43,7 @@ module tb_bomret_logic;
     .clk, .rst_n, .en, .we, .addr, .wdata, .sleep, .validate, .eval_clk, .test,
     .trim, .above, .sa_done,
     .row, .col, .din, .pre_n, .wl_en, .we_en, .sa_en, .footer_on, .power, .fire,
-    .arm, .shift, .select, .valid
+    .arm, .shift, .select, .valid, .code, .done
   );
 
   // CLOCK
@@ -149,6 +151,7 @@ module tb_bomret_logic;
     #4;
     check(valid === 1'b0 && arm === 1'b0, "reset clears valid and arm");
     check(row === 4'd0 && col === 4'b0001 && din === 4'd0, "reset clears the address and data");
+    check(select === 5'd0, "select follows trim in reset");
     check(footer_on === 1'b1, "footer on after reset");
     check_quiet("reset");
     clk_run = 1'b1;
@@ -313,31 +316,53 @@ module tb_bomret_logic;
     check(valid, "validate sets valid after the refill");
 
     // Test mode while awake
+    // Trials that set above in the order 1, 0, 1, 1, 0 must leave code 10110.
+    check(code === 5'd0 && done === 1'b0, "search clear while test is low");
+    trim = 5'b01001;
     test = 1'b1;
     #1;
     check(!footer_on, "footer off in test");
     check(!arm && !shift, "arm and shift wait for eval_clk in test");
+    check(select == 5'b10000 && code == 5'd0 && !done, "the first trial is on select at once, not trim");
     eval_edge(1'b1);
     check(!power && !shift, "no evaluation at the first rising edge in test");
     eval_edge(1'b0);
     check(!fire, "no fire at the first falling edge in test");
-    for (int trial = 0; trial < 2; trial++) begin
-      eval_edge(1'b1);
-      check(power && !arm && shift, "power with the latch held clear in the high phase of a trial");
-      eval_edge(1'b0);
-      check(fire && arm, "fire with the latch armed in the low phase of a trial");
-      above = 1'b1;
-      #1;
-      check(fire && shift, "a set above does not stop a test trial");
-      eval_edge(1'b1);
-      check(!arm && power, "the latch clears at the start of the next trial");
-      above = 1'b0;
-      eval_edge(1'b0);
+    begin
+      logic [4:0] decisions;
+      logic [4:0] kept;
+      decisions = 5'b10110;
+      kept = 5'd0;
+      for (int trial = 0; trial < 5; trial++) begin
+        eval_edge(1'b1);
+        above = 1'b0;
+        check(power && !arm && shift, "power with the latch held clear in the high phase of a trial");
+        check(select == (kept | 5'b10000 >> trial) && !done,
+              $sformatf("trial %0d puts code | bit on select", trial));
+        eval_edge(1'b0);
+        check(fire && arm, "fire with the latch armed in the low phase of a trial");
+        above = decisions[4 - trial];
+        #1;
+        check(fire && shift, "above does not stop a test trial");
+        if (decisions[4 - trial]) kept = kept | 5'b10000 >> trial;
+      end
     end
+    eval_edge(1'b1);
+    above = 1'b0;
+    check(done && code == 5'b10110 && select == 5'b10110, "done after five trials with the code on select");
+    eval_edge(1'b0);
+    above = 1'b1;
+    #1;
+    eval_edge(1'b1);
+    above = 1'b0;
+    check(done && code == 5'b10110 && select == 5'b10110, "a decision after done leaves the code");
+    eval_edge(1'b0);
     access(1'b0, 6'd3, 4'h0, 1'b1);
     test = 1'b0;
     #1;
     check(!arm && !fire && !shift && footer_on, "arm and shift clear and footer returns when test falls");
+    check(!done && code == 5'd0 && select == 5'b01001, "test low clears the search and hands select back to trim");
+    trim = 5'd0;
 
     // Asynchronous reset
     sleep = 1'b1;
