@@ -7,7 +7,7 @@ GENERATED = spice/array.spice spice/ladder.spice spice/tap_select.spice $(BANK_S
 LOGIC = build/logic/bomret_logic.spice build/logic/bomret_logic_cone.spice
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build logic layout test signoff convergence long_hold crossings eval_clk_long clean
+.PHONY: all build logic layout test signoff convergence long_hold crossings eval_clk_long model_records datasheet clean
 
 all: build
 	signoff sim signoff/bomret.toml retention --corner $(CORNER)
@@ -63,6 +63,16 @@ long_hold: build
 # eval_clk_stopped at ff with 120 us asleep instead of 20 us, past the trip and the cells' collapse.
 eval_clk_long: build
 	BOMRET_GATED_US=120 signoff sim crossings/long_hold.toml eval_clk_stopped --corner ff --samples 0 --out build/eval_clk_long/ff
+
+# Retention window, longest eval_clk period and break-even time from the model at every
+# corner and at 0, 27 and 70 C, written to doc/records/ only when every run passed.
+model_records: build
+	$(PYTHON) scripts/model_records.py
+
+# Datasheet rows and plots from a sign-off run of signoff/bomret.toml, named by RUN.
+RUN ?= the working tree
+datasheet:
+	$(PYTHON) scripts/datasheet.py build/signoff/bomret/spec/values.csv "$(RUN)"
 
 clean:
 	rm -rf build
