@@ -61,7 +61,8 @@ def main():
 
     # COMPILE
     program = folder / f"{TOP}.vvp"
-    simulate(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", program, "-s", TOP]
+    simulate(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-I", ROOT / "tests/logic",
+              "-o", program, "-s", TOP]
              + [ROOT / source for source in SOURCES], folder, "compile")
 
     # MAIN SEQUENCE

@@ -26,8 +26,8 @@ def main():
         raise BenchError(f"{', '.join(missing)} missing")
 
     program = folder / f"{TOP}.vvp"
-    simulate(["iverilog", "-g2012", "-o", program, "-s", TOP, "-DFUNCTIONAL", "-DUNIT_DELAY=#0.1",
-              BENCH, NETLIST] + models, folder, "compile")
+    simulate(["iverilog", "-g2012", "-I", BENCH.parent, "-o", program, "-s", TOP,
+              "-DFUNCTIONAL", "-DUNIT_DELAY=#0.1", BENCH, NETLIST] + models, folder, "compile")
     result = summary(simulate(["vvp", "-n", program], folder, "vvp"),
                      ["checks", "output_bits", "unknown_outputs"])
     used = resource.getrusage(resource.RUSAGE_CHILDREN)

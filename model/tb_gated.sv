@@ -3,16 +3,7 @@
 
 module tb_gated;
 
-  logic       footer_on = 1'b0;
-  logic       power = 1'b0;
-  logic       fire = 1'b0;
-  logic       arm = 1'b0;
-  logic       shift = 1'b0;
-  logic [4:0] select = '0;
-  logic       force_en = 1'b0;
-  real        force_level = 0.0;
-  logic       above;
-  real        vgnd;
+  `include "gated_signals.svh"
 
   // Reads model.par from the folder it runs in.
   bomret_model model (.footer_on, .power, .fire, .arm, .shift, .select, .force_en, .force_level,

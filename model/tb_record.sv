@@ -3,16 +3,7 @@
 
 module tb_record;
 
-  logic       footer_on = 1'b0;
-  logic       power = 1'b0;
-  logic       fire = 1'b0;
-  logic       arm = 1'b0;
-  logic       shift = 1'b0;
-  logic [4:0] select = '0;
-  logic       force_en = 1'b0;
-  real        force_level = 0.0;
-  logic       above;
-  real        vgnd;
+  `include "gated_signals.svh"
 
   // Reads model.par from the folder it runs in. Steps lengthen up to 10 ms
   // while VGND moves less than 1 mV in one.

@@ -7,13 +7,13 @@ set -euo pipefail
 work=build/work/logic
 mkdir -p "$work"
 
-iverilog -g2012 -Wall -Wno-timescale -o "$work/tb_rtl.vvp" -s tb_bomret_logic \
+iverilog -g2012 -Wall -Wno-timescale -I tests/logic -o "$work/tb_rtl.vvp" -s tb_bomret_logic \
   tests/logic/tb_bomret_logic.sv rtl/bomret_logic.sv
 vvp -n "$work/tb_rtl.vvp"
 
 if [[ "${1:-}" == gates ]]; then
   cells="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog"
-  iverilog -g2012 -o "$work/tb_gates.vvp" -s tb_bomret_logic \
+  iverilog -g2012 -I tests/logic -o "$work/tb_gates.vvp" -s tb_bomret_logic \
     -DFUNCTIONAL -DUNIT_DELAY=#0.1 \
     tests/logic/tb_bomret_logic.sv build/logic/bomret_logic.v \
     "$cells/primitives.v" "$cells/sky130_fd_sc_hd.v"

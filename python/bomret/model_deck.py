@@ -255,7 +255,8 @@ def run_model(root, folder, bench, args=()):
     program = folder / f"{bench}.vvp"
     sources = [root / MODEL, root / "model" / f"{bench}.sv"]
     try:
-        built = subprocess.run(["iverilog", "-g2012", "-o", str(program)] + [str(path) for path in sources],
+        command = ["iverilog", "-g2012", "-I", str(root / "model"), "-o", str(program)]
+        built = subprocess.run(command + [str(path) for path in sources],
                                stdin=subprocess.DEVNULL, capture_output=True, text=True)
         if built.returncode != 0:
             raise BenchError(f"iverilog failed on {bench}: {built.stderr.strip()}")

@@ -76,6 +76,18 @@ def blocks(top_text):
     return [" ".join(found[name]) for name in BLOCKS]
 
 
+def set_states():
+    """.ic lines for the checkerboard, the read latches, the comparator and the trip latch."""
+    return [".ic " + " ".join(f"v(rdata{k})=0 v(xbank.xsense{k}.rdata_n)={{vdd}}" for k in range(4)),
+            ".ic v(above)=0 v(xdetector.outp)={vdd} v(xdetector.outn)={vdd}"] \
+        + plan.pattern_lines(".ic", "vdd", bank="xbank")
+
+
+def cell_nodes():
+    return " ".join(f"v(xbank.xarray.xcell_{row}_{column}.{side})" for row in range(plan.ROWS)
+                    for column in range(plan.COLUMNS) for side in ("q", "qb"))
+
+
 def state_lines():
     """Control lines that count, at every time point, cells off the stored checkerboard and read latches not set."""
     terms = [f"((v(xbank.xsense{k}.rdata_n) - v(rdata{k})) lt 0)" for k in range(4)]
@@ -118,12 +130,9 @@ def deck(steps, stop, includes, top_text, wave_file):
         "* STATE",
         "* Cells in the checkerboard; read latches, comparator and trip latch set, since a symmetric",
         "* latch solves to its midpoint. Both are checked before sleep.",
-        ".ic " + " ".join(f"v(rdata{k})=0 v(xbank.xsense{k}.rdata_n)={{vdd}}" for k in range(4)),
-        ".ic v(above)=0 v(xdetector.outp)={vdd} v(xdetector.outn)={vdd}",
     ]
-    lines += plan.pattern_lines(".ic", "vdd", bank="xbank")
-    cells = " ".join(f"v(xbank.xarray.xcell_{row}_{column}.{side})" for row in range(plan.ROWS)
-                     for column in range(plan.COLUMNS) for side in ("q", "qb"))
+    lines += set_states()
+    cells = cell_nodes()
     latches = " ".join(f"v(rdata{k}) v(xbank.xsense{k}.rdata_n)" for k in range(4))
     measured = " ".join(name for name in WAVE if name.startswith(("i(", "v(")))
     lines += [

@@ -205,12 +205,9 @@ def stopped_deck(schedule, moments, includes, top_text, wave_file):
         "* STATE",
         "* The cells start in the checkerboard. The read latches, comparator and trip latch are",
         "* set, since a symmetric latch solves to its midpoint.",
-        ".ic " + " ".join(f"v(rdata{k})=0 v(xbank.xsense{k}.rdata_n)={{vdd}}" for k in range(4)),
-        ".ic v(above)=0 v(xdetector.outp)={vdd} v(xdetector.outn)={vdd}",
     ]
-    lines += plan.pattern_lines(".ic", "vdd", bank="xbank")
-    cells = " ".join(f"v(xbank.xarray.xcell_{row}_{column}.{side})" for row in range(plan.ROWS)
-                     for column in range(plan.COLUMNS) for side in ("q", "qb"))
+    lines += power_deck.set_states()
+    cells = power_deck.cell_nodes()
     lines += [
         "",
         "* Gear integration, since the trapezoidal rule rings from sample to sample on the supply currents.",

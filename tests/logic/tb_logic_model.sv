@@ -29,22 +29,7 @@ module tb_logic_model;
   logic [4:0] trim = '0;
   logic [3:0] sa_done;
 
-  logic [3:0] row;
-  logic [3:0] col;
-  logic [3:0] din;
-  logic       pre_n;
-  logic       wl_en;
-  logic       we_en;
-  logic       sa_en;
-  logic       footer_on;
-  logic       power;
-  logic       fire;
-  logic       arm;
-  logic       shift;
-  logic [4:0] select;
-  logic       valid;
-  logic [4:0] code;
-  logic       done;
+  `include "logic_outputs.svh"
 
   logic       above;
   real        vgnd;

@@ -18,22 +18,7 @@ module tb_reset;
   logic       above = 1'b0;
   logic [3:0] sa_done = '0;
 
-  wire [3:0] row;
-  wire [3:0] col;
-  wire [3:0] din;
-  wire       pre_n;
-  wire       wl_en;
-  wire       we_en;
-  wire       sa_en;
-  wire       footer_on;
-  wire       power;
-  wire       fire;
-  wire       arm;
-  wire       shift;
-  wire [4:0] select;
-  wire       valid;
-  wire [4:0] code;
-  wire       done;
+  `include "logic_outputs.svh"
 
   bomret_logic dut (
     .clk, .rst_n, .en, .we, .addr, .wdata, .sleep, .validate, .eval_clk, .test,
