@@ -48,19 +48,7 @@ module tb_bomret_logic;
     end
   endtask
 
-  task automatic high_phase;
-    @(posedge clk);
-    #2;
-  endtask
-
-  task automatic low_phase;
-    @(negedge clk);
-    #2;
-  endtask
-
-  task automatic idle(input int cycles);
-    repeat (cycles) low_phase();
-  endtask
+  `include "clk_phases.svh"
 
   task automatic validate_bank;
     validate = 1'b1;

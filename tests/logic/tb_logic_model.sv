@@ -136,19 +136,7 @@ module tb_logic_model;
   always @(posedge done) done_rose_at = $realtime;
 
   // ACCESS HELPERS
-  task automatic high_phase;
-    @(posedge clk);
-    #2;
-  endtask
-
-  task automatic low_phase;
-    @(negedge clk);
-    #2;
-  endtask
-
-  task automatic idle(input int cycles);
-    repeat (cycles) low_phase();
-  endtask
+  `include "clk_phases.svh"
 
   task automatic park_clk;
     if (clk_run) begin
