@@ -1,0 +1,45 @@
+import importlib.util
+import pathlib
+
+import pytest
+
+SCRIPT = pathlib.Path(__file__).parent.parent / "scripts" / "datasheet.py"
+spec = importlib.util.spec_from_file_location("datasheet", SCRIPT)
+datasheet = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(datasheet)
+
+MARGIN = {"name": "retention_margin", "min": 100, "unit": "mV"}
+TRIP = {"name": "trip_trimmed", "min": 0.47, "max": 0.53, "unit": "VDD"}
+STANDBY = {"name": "standby", "max": 50, "unit": "nW"}
+
+
+def test_worst_is_nearest_the_limit_in_either_order():
+    for found in ([("ff", 456.9), ("fs sample 2", 143.8)], [("fs sample 2", 143.8), ("ff", 456.9)]):
+        assert datasheet.worst(MARGIN, found) == ("fs sample 2", 143.8)
+    for found in ([("ss", 0.4961), ("ff", 0.5040)], [("ff", 0.5040), ("ss", 0.4961)]):
+        assert datasheet.worst(TRIP, found) == ("ff", 0.5040)
+    assert datasheet.worst(STANDBY, [("tt", 0.3), ("ff", 0.66)]) == ("ff", 0.66)
+
+
+def test_value_text_gives_the_worst_and_the_span():
+    value, where = datasheet.value_text(MARGIN, [("tt", 896.6), ("fs sample 2", 143.8)])
+    assert value == "143.8 mV (143.8 to 896.6 mV)"
+    assert where == "fs sample 2"
+    assert datasheet.value_text(MARGIN, [("tt", 0.0), ("ss", 0.0)]) == ("0 mV", "tt, ss")
+
+
+def test_garbled_values_table_fails(tmp_path):
+    table = tmp_path / "values.csv"
+    table.write_text("row,where,value,unit,netlist\nwake,ss,fast,ns,schematic\n")
+    with pytest.raises(ValueError):
+        datasheet.read_values(table)
+
+
+def test_missing_values_table_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        datasheet.read_values(tmp_path / "values.csv")
+
+
+def test_datasheet_without_section_fails():
+    with pytest.raises(ValueError):
+        datasheet.insert("# datasheet\n", "| rows |")

@@ -105,9 +105,9 @@ At tt the bank leaks 6.6 nA, and a detector that evaluates once per microsecond 
 
 The detector evaluates once per period of `eval_clk` while the bank is asleep. `sleep` and `test` reach the `eval_clk` domain through two flops, so the detector arms at the second rising edge of `eval_clk` after the clk edge that samples `sleep`, and the first decision comes at most 2.5 us after that edge. The retention margin counts one period of VGND rise between the tap crossing and the decision that sees it, which holds as long as VGND crosses no earlier than one period before the first decision. A reservoir of about 12 pF of NMOS gate on VGND keeps every crossing well after the first decision (the power bench at ff saw the trip 36.5 us after sleep), and it holds the rise in one period from the trip to 29 mV at fs. In each period the header feeds the ladder for the high phase and the comparator decides at the falling edge. Once `above` is set while asleep, `power` and `fire` stay low until wake, because `valid` is already clear.
 
-In test mode the tester holds the sense pin at 0.90 V at 1.80 V and 27 C, and `above` is cleared in every high phase of `eval_clk`, so that each trial starts clear. One more ladder unit is switched in, which lowers every tap by 0.4 to 0.6 of a step, so a successive-approximation search that keeps each bit while `above` is set lands on the tap nearest to 0.50 VDD. The search still runs in the trim bench, not in the logic (see `signoff/pending`).
+In test mode the tester holds the sense pin at 0.90 V at 1.80 V and 27 C, and the logic runs a successive-approximation search over `select`, one trial per period of `eval_clk`, most significant bit first. Each trial's bit is kept when `above` reads 1 at the next rising edge, and `above` is cleared in every high phase, so that each trial starts clear. One more ladder unit is switched in, which lowers every tap by 0.4 to 0.6 of a step, so the search, which keeps the highest tap below the forced pin, lands on the tap nearest to 0.50 VDD. `done` rises at the sixth rising edge of `eval_clk` after the one that arms the detector, at most 7 periods after `test` rises, and `code` holds the result. Outside test mode `select` is `trim`.
 
-The trim bench reads the trip from two slow rising ramps on the sense pin in use, with the code held. A coarse ramp of 0.006 VDD per period finds the trip, and a fine ramp of 0.0005 VDD per period around it gives the figure, taken midway between the sense level at the last decision that read low and at the first that read high. The step between those two decisions is printed as `trim.resolution_vdd`. The detector benches are driven from the synthesised logic cells that make `power`, `fire`, `arm`, `shift` and `select`, and the sense node carries a MIM capacitor that stands for the bank's VGND capacitance (the `vgnd_load` row keeps the bank's own capacitance above it). They run at a reltol of 1e-5, chosen by the convergence run in `doc/notes.md`.
+The trim bench first runs the logic's search on transistors, the synthesised cells driving the extracted detector with the pin forced through the tester's 1 kOhm, and fails if `done` does not rise on time. It then reads the trip from two slow rising ramps on the sense pin in use, with the code held. A coarse ramp of 0.006 VDD per period finds the trip, and a fine ramp of 0.0005 VDD per period around it gives the figure, taken midway between the sense level at the last decision that read low and at the first that read high. The step between those two decisions is printed as `trim.resolution_vdd`. The detector benches are driven from the synthesised logic cells that make `power`, `fire`, `arm`, `shift` and `select`, and the sense node carries a MIM capacitor that stands for the bank's VGND capacitance (the `vgnd_load` row keeps the bank's own capacitance above it). They run at a reltol of 1e-5, chosen by the convergence run in `doc/notes.md`.
 
 ## Detector layout
 
@@ -140,14 +140,16 @@ The plot is drawn from the built GDS by `scripts/plot_layout.py`.
 | eval_clk | input | 1 | evaluation clock, 1 MHz, 50% duty; must run while asleep and in test mode, parked low otherwise |
 | valid | output | 1 | set by `validate`, cleared by reset or by a trip |
 | trim | input | 5 | trim code from production test |
-| test | input | 1 | test mode: footer off, the test-mode ladder unit switched in, evaluations armed with `above` cleared in every high phase of `eval_clk` |
+| test | input | 1 | test mode: footer off, the test-mode ladder unit switched in, evaluations armed with `above` cleared in every high phase of `eval_clk`, and the trim search run on `select` |
+| code | output | 5 | result of the trim search |
+| done | output | 1 | 1 once `code` holds the result, at most 7 periods of `eval_clk` after `test` rises; cleared when `test` falls |
 | sense | analog | 1 | VGND; left open in use, forced by the tester in test mode |
 
-The trim search outputs `code` and `done` are not built yet.
+The datasheet for a chip team that integrates the macro is `doc/datasheet.md`.
 
 ## Building and testing
 
-The project needs the SKY130 kit under `$PDK_ROOT`, ngspice, Magic, Yosys with `read_slang`, Icarus Verilog, Python 3 with pytest, and the sign-off command `signoff`, which is installed on the build machines and is not part of this repository. Only a run whose last line is SIGNOFF PASS is signed off.
+The project needs the SKY130 kit under `$PDK_ROOT`, ngspice, Magic, Yosys with `read_slang`, Icarus Verilog, OpenROAD with the stock OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with pytest, and the sign-off command `signoff`, which is installed on the build machines and is not part of this repository. Only a run whose last line is SIGNOFF PASS is signed off. The datasheet's plots also need matplotlib.
 
 | Command | What it does |
 |---|---|
@@ -158,6 +160,9 @@ The project needs the SKY130 kit under `$PDK_ROOT`, ngspice, Magic, Yosys with `
 | `make convergence` | the trim bench at ss over its samples at the detector benches' reltol and at one ten times tighter |
 | `make crossings` | each block's shortest bench at the six corner crossings outside CI, with a table of every figure against its row |
 | `make long_hold` | the margin bench at tt and ff with every level held 1 ms instead of 10 us |
+| `make eval_clk_long` | the eval_clk_stopped bench at ff with 120 us asleep |
+| `make model_records` | the model bench at every corner and at 0, 27 and 70 C, then the retention window, the longest `eval_clk` period and the break-even sleep time through the model, into `doc/records/` |
+| `make datasheet RUN=...` | the datasheet's table of rows from `build/signoff/bomret`, named by `RUN`; `scripts/plot_datasheet.py` draws its plots from the same run and the records |
 
 CI runs `.ci/run`, which installs what it needs, runs `make test` and then `signoff run` on each configuration in `signoff/`.
 
@@ -168,10 +173,12 @@ CI runs `.ci/run`, which installs what it needs, runs `make test` and then `sign
 | `spice/` | one hand-written subcircuit per block, and the scripts that type out the array, the ladder and the tap trees |
 | `layout/` | the detector's Magic scripts, one block a file, with the shared drawing procedures and the batch script that builds them |
 | `rtl/` | the logic in SystemVerilog |
-| `scripts/` | synthesis and conversion of the logic to SPICE netlists of kit cells (the whole logic and the cone that drives the detector), the trip spread table, and the layout plot |
+| `model/` | the real-number model of VGND and the detector, and its testbenches for the model bench and the records |
+| `flow/` | the script, configuration and constraints that take the logic through the stock OpenROAD flow |
+| `scripts/` | synthesis and conversion of the logic to SPICE netlists of kit cells (the whole logic and the cone that drives the detector), the model records, the trip spread table, and the datasheet's table and plots |
 | `benches/` | ngspice decks and command benches for every row |
 | `python/bomret/` | deck writers and measurement code used by the benches (trip extractor, kick, flip finder, noise and charge arithmetic) |
 | `tests/` | unit tests, the logic testbench, the cases they read, and the planted faults (`tests/faults/`, patches that sign-off applies to a copy) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `crossings/` | the configuration and script of the crossing runs, and the configuration of the long holds |
-| `doc/` | design notes and the design review |
+| `doc/` | the datasheet, design notes, the design review, the model records and the plots |

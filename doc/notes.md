@@ -26,8 +26,39 @@ Each entry gives what failed, why, and what was changed.
 - **Gated current from operating points.** At ff the gated operating point left every cell at its metastable point, with q and qb within a few nanovolts at 1.979 V, and the sign check still counted no errors. Both currents now come from transients started from the stored checkerboard. A cell whose nodes end within 10 mV counts as lost, and at ff all 256 are, because VGND settles near 1.716 V, above the flip level. The ratio is printed only when the current moved by less than 0.2% between the last two 8 us windows.
 - **Retention bench over its time limit in CI.** The chip's wake clock was a 50 MHz pulse source whose breakpoints every 10 ns ran through the whole 40 us of gating, and a retention run took 46 to 51 minutes here and more than its 60 minutes on the CI machine. The wake clock is now a function of time (a steep tanh of a sine), which sets no breakpoints, A run at tt took 33 minutes here beside four other simulations, and the bench is allowed 90. A step bound of 50 ns through gating was tried as well. The detector's `power` and `fire` then alternated by 20 mV from one time point to the next, and at tt and fs `valid` fell in the second gated interval (3.98 and 2.60 us after sleep) with VGND at 11 and 165 mV. Those runs had the schematic detector without its wire estimates, and the runs at 10 and 20 ns that kept `valid` had the extracted one, so the cause was not separated. The bound stays 10 ns, where no false trip was seen.
 - **Trip offset from the comparator clock wire.** In the first drawn detector the comparator clock `fire_d` ran beside `outn` for about 55 um on met3, which coupled 5.7 fF into `outn` against 1.9 fF into `outp`. Each firing pushed both outputs about 0.3 V above the supply, the untrimmed trip at tt moved from 0.501 to 0.5215 VDD, and the search landed on code 13 instead of 16. The clock now runs at least 2 um from both outputs, the two output tracks swap order so that each sees the clock alike (1.86 and 1.85 fF), and the drivers are mirrored to face the comparator, which shortened both outputs to about 13 fF. A nominal die at tt then trimmed to code 16 with the trip at 0.49996 VDD (`signoff sim signoff/bomret.toml trim --corner tt --samples 0` on the circuit of 02cde74).
-- **Ladder settling after extraction.** The first ladder was one row with the two halves alternating slot by slot, so every unit sat beside one at a very different voltage, and its 64 taps reached the trees through a channel of 64 met3 tracks. Extracted, the coupling between the halves was 189 fF and the fixed node at ss was still 0.0052 VDD short of its settled value at the decision (0.002 allowed). Dropping the couplings between ladder nodes from the netlist halved that error. The ladder is now four rows in ABBA order of halves with a guard ring between rows (1.1 fF between the halves), and its taps land over the tree inputs. The error is now 0.0026 VDD at ss in the CI run of 2d84f2e, still over the row, and the rest of the excess is not traced yet (see `signoff/pending`).
+- **Ladder settling after extraction.** The first ladder was one row with the two halves alternating slot by slot, so every unit sat beside one at a very different voltage, and its 64 taps reached the trees through a channel of 64 met3 tracks. Extracted, the coupling between the halves was 189 fF and the fixed node at ss was still 0.0052 VDD short of its settled value at the decision (0.002 allowed). Dropping the couplings between ladder nodes from the netlist halved that error. The ladder is now four rows in ABBA order of halves with a guard ring between rows (1.1 fF between the halves), and its taps land over the tree inputs. The error was then 0.0026 VDD at ss in the CI run of 2d84f2e, still over the row. The fixed node settles as one pole of about 91 ns there (the ladder's source resistance on the 0.25 pF filter), and the filter cannot shrink, because the kick is at its limit. Every ladder unit and the test-mode unit are now 4.3 um long instead of 4.8, which cuts a unit from 6249 to 5708 Ohm at ss and 0 C, and the error at ss fell to 0.00159 VDD, at fs to 0.00054 and at sf to 0.00058 (`signoff sim signoff/bomret.toml tap_settling --samples 0` at each corner, in a copy of the tree with the change). The mean current at tt rose from 1.66 to 1.75 uA, and the shorting switch of the test-mode unit reads 0.0392 of a unit at sf and 0 C against 0.05.
 - **Kick through the input-pair dummies.** The first drawn comparator made each half of its input pair one four-finger device whose end dummies had their gates tied to the pair's drains, so the dummy beside the fixed node's fingers carried `xp` next to the input gate, about 1 fF of coupling. Extracted, the kick at tt was 0.0060 VDD against 0.005 allowed (the schematic kicked at most 0.0035 VDD over every corner and sample in the CI run of 0e977b0). The dummies are now separate devices with every terminal on vss, which halved that coupling, and the kick over every corner and sample is 0.0026 to 0.0049 VDD in the CI run of 2d84f2e.
+
+## Trip delay on the extracted detector
+
+The trip_delay row counts one evaluation period plus the decision at the trip, where the fine ramp leaves at most 0.0005 VDD of overdrive. The worst in the CI run of 2d84f2e was 1012.9 ns at ss, against 1010. On a nominal die at ss the comparator outputs start to fall 1.0 ns after `fire`, fall together to about 0.8 V by 4 to 5 ns while the input pair discharges them, and regenerate by about 8 ns. `above` crosses half the supply 2 ns after `outn` falls under 0.3 V. The decision time grows with the logarithm of the overdrive, so the worst of ten samples is the one whose ramp step landed closest to its trip.
+
+We drew three changes, each passed DRC and LVS, and ran `signoff sim signoff/bomret.toml trim --corner ss --samples 0` in a copy of the tree at 94385b0 with its own logic. The nominal die trimmed to code 16 each time.
+
+| Change | Trip (VDD) | Decision (ns) |
+|---|---|---|
+| none | 0.49797 | 10.53 |
+| trip latch decode devices 0.84 um wide instead of 0.42 | 0.49747 | 11.85 |
+| header drive devices 0.42 um wide instead of 0.84, since four of them load the outputs | 0.49797 | 10.17 |
+| fire buffer second stage 1.6 times wider | 0.49797 | 10.47 |
+
+None gains the 3 ns that the worst sample needs, and none was kept. The delay is set by the input pair, which discharges the outputs from a common mode of 0.5 VDD at 1.62 V. A wider pair kicks the fixed node harder, and the kick is already 0.0049 of its 0.005 VDD. A larger filter capacitor would take the kick but slow the settling, which misses its own row. The row stays open as out of reach. The 3 ns beyond it add under 0.1 mV of VGND rise at fs, where VGND rises about 29 mV per period from the trip.
+
+## Trim search on transistors
+
+The trim bench runs the logic's own search: the synthesised cells of the detector's cone, the extracted detector, the sense pin forced to 0.90 V through the tester's 1 kOhm at 1.80 V and 27 C, and one transient of 6.4 us in which `done` must rise at the sixth rising edge of `eval_clk`. Before the search moved into the logic, the bench drove each trial's code on `trim` from its control loop, one transient a trial. On the nominal die at tt with the same extracted detector, both returned code 16 and the same trimmed trip, 0.50146 VDD (`signoff sim signoff/bomret.toml trim --corner tt --samples 0`, the control-loop search in a copy of the tree at 94385b0, the logic's search on the working tree that followed). No test-mode trial left `above` set into the next high phase.
+
+## Model parameters
+
+The model bench takes every parameter from the bank and the detector at the corner it is given. VGND's rise rate comes from VGND held at six levels (0, 1/16, 1/8, 1/4, 1/2 and 3/4 of the saturation voltage), each for 450 ns, as the current into the held node over the capacitance that a 10 mV lift charges. A free transient of a few hundred nanoseconds was tried first and gave negative rates at ss and 0 C, where VGND moves a few microvolts per microsecond. The saturation voltage comes from an operating point with the footer off, the read latches set by `.ic` and the cells by `.nodeset`. With nodesets alone the latches ended metastable at tt (0 and 27 C) and at ss (27 and 70 C). The cells are collapsed at the saturation voltage at every corner, so their split there is printed and not checked; at every held level and with the footer on, cells and latches are checked, and a fallback to a transient operating point fails the bench.
+
+The bank decks of the model bench run with `gmin=1e-15` and `abstol=1e-15`. With the kit's default gmin of 1e-12 S the bank's currents at cold corners are distorted: at ss and 0 C the gated current read 2.5 nA against 0.19 nA, and the saturation voltage 1.01 V against 1.33 V. At tt and 27 C the awake bank draws 3.93 nA with the smaller gmin, against the 6.6 nA of the power bench, which keeps the kit's default. The power bench and the gated bench were not changed, and their tt currents are high by that much; at ff the difference is under 1%.
+
+The records (`make model_records`) run the model bench at every corner and at 0, 27 and 70 C without the search and the 20 us reference, keep the trim offset found at 1.80 V and 27 C at every temperature, and integrate the model with steps that lengthen while VGND moves less than 1 mV a step. The ff crossing at 70 C comes out at 35.4 us, against 36.5 us in the power bench of the CI run of 2d84f2e, and the fs crossing at 15.5 us, where the retention bench saw `valid` fall at 15.8 us.
+
+## Logic flow
+
+The flow (`flow/run.sh`) runs the stock OpenROAD flow on `rtl/bomret_logic.sv` through its slang front end, with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty of sky130_fd_sc_hd, a derate of 0.95 early and 1.05 late, and timing repaired after the clock tree against the SDC sourced again. Port delays are 20% of their clock's period outside the macro, counted from the mean clock arrival at the registers. `sa_done` counts from the falling edge of clk (at most 3 ns), `above` from the falling edge of `eval_clk` (at most 20 ns, the extracted detector decides in up to 13 ns), and `select` against that falling edge, since the taps must settle before the decision. The trim search samples `above` at the rising edge of `eval_clk` at which `arm` falls and clears it. The SDC takes 0.3 ns for `arm` and the latch together at ff, which was not measured. The trim bench runs that search on transistors at 1.80 V and 27 C in every sample, where a lost decision would show as a wrong code and a trimmed trip off its row.
 
 ## Cell flip level
 
