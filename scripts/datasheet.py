@@ -72,6 +72,8 @@ def value_text(spec, found):
     unit = f" {spec['unit']}" if spec.get("unit") else ""
     low, high = min(item[1] for item in found), max(item[1] for item in found)
     chosen = worst(spec, found)
+    if len(found) == 1:
+        return f"{low:.5g}{unit}", found[0][0]
     if low == high:
         corners = list(dict.fromkeys(where.split()[0] for where, _ in found))
         return f"{low:.5g}{unit}", ", ".join(corners)

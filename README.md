@@ -23,60 +23,64 @@ bomret is a hard macro for SKY130 microcontrollers. It holds a 256-bit SRAM bank
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of 2d84f2e with an empty HOME on 2026-12-25, which ran `signoff run` on `signoff/bomret.toml` over every corner and sample and on `signoff/detector.toml` (4592 s on eight cores). The bank and the logic are simulated from their schematics and the detector from its capacitance extraction in every bench but the noise estimate. Sign-off prints these rows as "on the schematic" because the kit's standard cells in the benches are simulated from their netlists. The verdict was SIGNOFF OPEN for the macro, where every row that is built was met except trip_delay and tap_settling (on the pending list, see below) and the rest are not built yet, and SIGNOFF PASS for the drawn detector alone.
+Every figure below comes from one run of `.ci/run` on a clean clone of 4a644bd with an empty HOME on 2026-12-25, which ran `signoff run` on `signoff/bomret.toml` over every corner and sample and on `signoff/detector.toml` (4798 s on eight cores). The bank and the logic are simulated from their schematics and the detector from its capacitance extraction in every bench but the noise estimate. Sign-off prints these rows as "on the schematic" because the kit's standard cells in the benches are simulated from their netlists. The verdict was SIGNOFF OPEN for the macro, where every row was met except trip_delay (on the pending list as out of reach, see below), and SIGNOFF PASS for the drawn detector alone. The datasheet (`doc/datasheet.md`) gives the same rows for a chip team.
 
 | Row | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
-| function_typical | 0 bit errors | 0 (VGND 11 mV at wake, `valid` held) | tt | schematic bank, extracted detector | retention bench |
-| function_corners | 0 bit errors | 0 at every corner. At fs `valid` fell 15.8 us into gating in both patterns and the chip woke the bank there | ss, ff, sf, fs | schematic bank, extracted detector | retention bench, one run a corner |
-| trip_trimmed | 0.47 to 0.53 VDD | 0.4961 to 0.5040 VDD | all five | extracted detector | trim bench, 10 samples a corner |
-| trip_untrimmed (reported) | | 0.4905 to 0.5240 VDD at code 16 | all five | extracted detector | trim bench, 10 samples a corner |
-| retention_margin | at least 100 mV | 143.8 mV worst (fs sample 2), 456.9 mV worst at ff, 794.8 mV or more at tt, ss and sf | all five | schematic bank, extracted detector | margin bench, 5 samples a corner |
+| function_typical | 0 bit errors | 0 (VGND 11 mV at wake, `valid` held) | tt | schematic bank and logic, extracted detector | retention bench |
+| function_corners | 0 bit errors | 0 at every corner. At fs `valid` fell 15.5 us into gating and the chip woke the bank there | ss, ff, sf, fs | schematic bank and logic, extracted detector | retention bench, one run a corner |
+| trip_trimmed | 0.47 to 0.53 VDD | 0.4905 to 0.5035 VDD | all five | extracted detector | trim bench, 10 samples a corner |
+| trip_untrimmed (reported) | | 0.4790 to 0.5180 VDD at code 16 | all five | extracted detector | trim bench, 10 samples a corner |
+| retention_margin | at least 100 mV | 143.6 mV worst (fs sample 5), 456.8 mV worst at ff, 794.8 mV or more at tt, ss and sf | all five | schematic bank, extracted detector | margin bench, 5 samples a corner |
 | wake | at most 20 ns | 1.36 ns | ss | schematic | wake bench |
 | standby | at most 50 nW | 0.66 nW | ff | extracted detector | standby bench (also in `signoff/detector.toml`) |
-| mean_current | at most 2 uA | 1.66 uA | tt | extracted detector | evaluate bench |
+| mean_current | at most 2 uA | 1.75 uA | tt | extracted detector | evaluate bench |
+| model_agreement | at most 10% | 0.77% (VGND 21.1, 51.6 and 183.7 mV from transistors at 2, 5 and 20 us, 21.0, 51.3 and 182.3 mV from the model) | tt, 70 C | model against schematic bank | model bench |
 | gated_current (stretch) | at most 20% | 5.2% | ff | schematic | gated bench |
-| model_agreement | at most 10% | not built | tt, 70 C | model | |
-| logic_bench, trim_search_bench, logic_reset | 0 | not built | | | |
-| flow_routing, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | not built | | | |
+| logic_bench | 0 failures | 0 of 6719 checks | | RTL and model | logic bench |
+| trim_search_bench | 0 failures | 0 of 2261 checks, 44 model offsets across and beyond the trim range, `done` within 7 periods | | RTL and model | logic bench |
+| logic_reset | 0 unknown outputs | 0 | | mapped netlist, kit cell models | reset bench |
+| flow_routing | 0 violations | 0 | slow and fast | stock OpenROAD flow | flow bench |
+| flow_setup_slack | at least 0 ns | 1.091 ns (slow) | slow and fast, 5% derate | stock OpenROAD flow | flow bench |
+| flow_hold_slack | at least 0 ns | 0.065 ns (fast) | slow and fast, 5% derate | stock OpenROAD flow | flow bench |
 
-The drawn detector passed DRC in the kit's KLayout deck and in Magic's rules and matched its schematic in LVS (363 devices, 13 ports), as did the ladder, the tap trees, the comparator and the latch on their own. Both planted faults were caught: the missing wire from ladder tap n16 failed LVS, and a fire-buffer pull-up drawn at minimum length passed LVS and failed the standby row.
+The drawn detector passed DRC in the kit's KLayout deck and in Magic's rules and matched its schematic in LVS (363 devices, 13 ports), as did the ladder, the tap trees, the comparator and the latch on their own. Every planted fault was caught: the missing wire from ladder tap n16 failed LVS, a fire-buffer pull-up drawn at minimum length passed LVS and failed the standby row, footer switch gates tied to the driver's first stage failed the wake row, and a search that keeps a bit when `above` is low failed the trim_search_bench row.
 
 The project's own rows, from the same run:
 
 | Row | Limit | Value | Corner | Run |
 |---|---|---|---|---|
 | trip_resolution | at most 0.0005 VDD | 0.0005 VDD in every sample | all five, 10 samples | trim bench |
-| kickback | at most 0.005 VDD | 0.0026 to 0.0049 VDD (worst ff sample 6) | all five, 10 samples | trim bench |
-| trip_delay | at most 1010 ns | 1002.9 to 1012.9 ns, missed at ss (1010.0 to 1012.9) and fs (1008.3 to 1011.7), on the pending list | all five, 10 samples | trim bench |
+| kickback | at most 0.005 VDD | 0.0026 to 0.0049 VDD (worst ff sample 7) | all five, 10 samples | trim bench |
+| trip_delay | at most 1010 ns | 1002.8 to 1014.1 ns, missed at ss (worst sample 6) and fs, on the pending list as out of reach | all five, 10 samples | trim bench |
 | test_clear | 0 | 0 | all five, 10 samples | trim bench |
-| tap_settling | at most 0.002 VDD | 0.00261 VDD at ss (missed, on the pending list), 0.00097 at fs, 0.00102 at sf | ss, fs, sf | tap_settling bench |
+| tap_settling | at most 0.002 VDD | 0.00159 VDD at ss, 0.00054 at fs, 0.00058 at sf | ss, fs, sf | tap_settling bench |
 | tap_kick | at most 0.005 VDD | 0.0034 to 0.0044 VDD | ss, fs, sf | tap_settling bench |
-| header_gate | at most 0.1 VDD | 0.062 VDD worst (ss, fs) | ss, fs, sf | tap_settling bench |
-| test_unit_short | at most 0.05 of a unit | 0.029 to 0.034 | ss, fs, sf | tap_settling bench |
-| test_unit_short_cold | at most 0.05 of a unit | 0.036 | sf at 0 C | tap_settling bench |
+| header_gate | at most 0.1 VDD | 0.062 VDD worst (fs) | ss, fs, sf | tap_settling bench |
+| test_unit_short | at most 0.05 of a unit | 0.032 to 0.037 | ss, fs, sf | tap_settling bench |
+| test_unit_short_cold | at most 0.05 of a unit | 0.039 | sf at 0 C | tap_settling bench |
 | vgnd_load | at least 1 | 11.7 (ss) to 15.4 (ff) | all five | vgnd_load bench |
-| comparator_noise (estimate from .noise, schematic detector) | at most 0.004 VDD, 3 sigma | 0.0012 to 0.0016 VDD | all five | noise bench |
+| comparator_noise (estimate from .noise, schematic detector) | at most 0.004 VDD, 3 sigma | 0.0013 to 0.0016 VDD | all five | noise bench |
 | stop_at_trip | 0 | 0 evaluations after the trip | ff | power bench |
-| gating_saving (stretch) | at least 0% | -24763% at tt (missed), 61.9% at ff | tt, ff | power bench |
+| gating_saving (stretch) | at least 0% | -26242% at tt (missed), 62.0% at ff | tt, ff | power bench |
 | read_split | at least 0.2 ns | 0.365 ns (ff), 0.589 ns (ss) | ss, ff | read_timing bench |
 | read_dataline | at least 100 mV | 1629 mV (ss), 1949 mV (ff) | ss, ff | read_timing bench |
 | read_burst_errors, read_burst_cells | 0 | 0 | ss, ff | read_timing bench |
 | sense_ramp_valid_held | 1 | 1 at every corner | all five | sense_ramp bench |
-| sense_ramp_valid_cleared | 0 | 0 at every corner (`valid` fell at 0.4849 VDD at ss and 0.4948 to 0.4952 VDD elsewhere) | all five | sense_ramp bench |
+| sense_ramp_valid_cleared | 0 | 0 at every corner (`valid` fell at 0.5049 VDD at ff and 0.4949 to 0.4951 VDD elsewhere, code 15) | all five | sense_ramp bench |
 | sense_ramp_read | 0 bit errors | 0 | all five | sense_ramp bench |
 | first_access | 0 wordlines | 0 | all five | sense_ramp bench |
 | eval_clk_stopped (stretch) | 0 cells | 0, because VGND stays below the trip for the 20 us run | ff | eval_clk_stopped bench |
 
-Trim narrows the spread of the trip at every corner (10 samples each, errors from 0.50 VDD, made by `scripts/trim_spread.py` from the run's values table). On the extracted detector the untrimmed trip sits about 0.01 VDD above the schematic's, and the search moves it back:
+Trim narrows the spread of the trip at every corner (10 samples each, errors from 0.50 VDD, made by `scripts/trim_spread.py` from the run's values table). The search runs at 1.80 V and 27 C, and at ss and sf some dies trimmed one step low, because the comparator's offset there differs from its offset in use at 1.62 V (see `doc/notes.md`):
 
 | Corner | Trimmed sigma | Trimmed worst error | Untrimmed sigma | Untrimmed worst error |
 |---|---|---|---|---|
-| tt | 0.0016 | -0.0035 | 0.0077 | +0.0215 |
-| ss | 0.0016 | -0.0039 | 0.0083 | +0.0185 |
-| ff | 0.0019 | +0.0040 | 0.0076 | +0.0240 |
-| sf | 0.0017 | +0.0026 | 0.0089 | +0.0230 |
-| fs | 0.0015 | +0.0026 | 0.0080 | +0.0225 |
+| tt | 0.0021 | -0.0041 | 0.0110 | -0.0160 |
+| ss | 0.0031 | -0.0095 | 0.0118 | -0.0210 |
+| ff | 0.0016 | +0.0035 | 0.0105 | +0.0180 |
+| sf | 0.0029 | -0.0086 | 0.0126 | -0.0205 |
+| fs | 0.0024 | -0.0050 | 0.0115 | +0.0175 |
 
 A cell has flipped when a wake through the footer does not restore it. The margin bench holds VGND at each level (100 us at ff, 10 us elsewhere), wakes the bank and reads every cell, and prints the flip level with its resolution (13 to 16 mV). At tt, ss and sf no wake up to VDD minus 10 mV lost a cell, so the margin there is a lower bound. On a nominal die at fs, a 1 ms hold read the flip 26.5 mV below the 10 us hold (see `doc/notes.md`). VGND carries a reservoir of about 12 pF of NMOS gate, which holds the rise in one period from the trip to 28 to 30 mV at fs.
 
@@ -91,15 +95,15 @@ The detector spends most of the energy of a gated bank, so gating pays only wher
 | Figure | tt | ff |
 |---|---|---|
 | bank awake, footer on, clk parked | 6.6 nA | 537 nA |
-| detector energy per evaluation | 2.96 pJ | 3.94 pJ |
-| detector disarmed while the bank is awake | 0.24 nA | 0.33 nA |
+| detector energy per evaluation | 3.13 pJ | 4.18 pJ |
+| detector disarmed while the bank is awake | 0.23 nA | 0.32 nA |
 | trip after the sleep edge | none in 11 us (VGND 4 mV) | 36.5 us |
-| gated bank and detector | 1649 nA, evaluating | 204 nA, once the evaluations stopped |
-| saving against the bank awake | -24763% | 61.9% |
-| break-even sleep time | never while evaluating | 218 us |
-| logic cells, reported beside | 80 nA | 51 nA |
+| gated bank and detector | 1747 nA, evaluating | 204 nA, once the evaluations stopped |
+| saving against the bank awake | -26242% | 62.0% |
+| break-even sleep time | never while evaluating | 231 us |
+| logic cells, reported beside | 196 nA | 165 nA |
 
-At tt the bank leaks 6.6 nA, and a detector that evaluates once per microsecond draws 250 times as much, so gating a typical die costs power until VGND reaches the trip. The logic cells that serve the detector alone draw ten times the bank's leakage there. At ff the VGND reservoir delays the trip to 36.5 us after gating, so the bank saves 62% of its leakage once the evaluations stop and gating pays after 218 us (12.6 us before the reservoir, on the schematic detector). The drawn detector spends 12% more per evaluation than its schematic did (2.65 and 3.52 pJ in the CI run of 0e977b0). The longest `eval_clk` period that still keeps the margin, and the break-even time at each corner, will come from the model.
+At tt the bank leaks 6.6 nA, and a detector that evaluates once per microsecond draws 260 times as much, so gating a typical die costs power until VGND reaches the trip. The logic cells, now with the trim search's flip-flops, draw thirty times the bank's leakage there. At ff the VGND reservoir delays the trip to 36.5 us after gating, so the bank saves 62% of its leakage once the evaluations stop and gating pays after 231 us. The shorter ladder unit raised the energy per evaluation by about 6% (2.96 and 3.94 pJ in the CI run of 2d84f2e). The model gives the break-even time at every corner and the longest `eval_clk` period that still keeps the margin against temperature (datasheet, from `make model_records`). Its bank currents run with a gmin of 1e-15 S, and the awake bank at tt there draws 3.93 nA, against the 6.6 nA above, which keep the kit's default gmin (see `doc/notes.md`).
 
 ## Detector operation
 
@@ -117,7 +121,7 @@ The detector is drawn in Magic from the kit's device generators by the scripts i
 
 The plot is drawn from the built GDS by `scripts/plot_layout.py`.
 
-- The ladder is four rows of vertical res_high_po units in ABBA order of halves: from the bottom, the upper half's last 46 units, the lower half's first 46, the rest of the lower half and the rest of the upper half. Neighbours in a row are one unit apart in voltage, a vss guard ring separates the rows, and the two halves share one centroid (within 0.004% of a row pitch in y, exactly in x). Each row has a dummy unit at both ends.
+- The ladder is four rows of vertical res_high_po units in ABBA order of halves: from the bottom, the upper half's last 46 units, the lower half's first 46, the rest of the lower half and the rest of the upper half. Neighbours in a row are one unit apart in voltage, a vss guard ring separates the rows, and the two halves share one centroid. Each row has a dummy unit at both ends. Each unit is 4.3 um long, which holds the fixed node's settling within its row at ss (see `doc/notes.md`).
 - The ladder's 64 trim taps come out at exactly the x of the tap trees' inputs, so each tap reaches its tree on a straight met2 wire of 1 um.
 - The comparator's input pair is two fingers a side in a common-centroid row (inp, inn, inn, inp around the tail), with separate dummies tied to vss at both ends of each side. The comparator sits under the fixed node's wire, with the latch and the drivers (mirrored so that their outputs face the comparator) beside it.
 - The comparator clock runs at least 2 um from the comparator outputs. Routed beside one output it shifted the trip by 0.026 VDD (see `doc/notes.md`).

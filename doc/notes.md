@@ -42,11 +42,13 @@ We drew three changes, each passed DRC and LVS, and ran `signoff sim signoff/bom
 | header drive devices 0.42 um wide instead of 0.84, since four of them load the outputs | 0.49797 | 10.17 |
 | fire buffer second stage 1.6 times wider | 0.49797 | 10.47 |
 
-None gains the 3 ns that the worst sample needs, and none was kept. The delay is set by the input pair, which discharges the outputs from a common mode of 0.5 VDD at 1.62 V. A wider pair kicks the fixed node harder, and the kick is already 0.0049 of its 0.005 VDD. A larger filter capacitor would take the kick but slow the settling, which misses its own row. The row stays open as out of reach. The 3 ns beyond it add under 0.1 mV of VGND rise at fs, where VGND rises about 29 mV per period from the trip.
+None gains the 3 ns that the worst sample needs, and none was kept. With the 4.3 um ladder unit, which came after these runs, the nominal die at ss decides in 11.03 ns, and the worst in the CI run of 4a644bd was 1014.1 ns (ss sample 6). The delay is set by the input pair, which discharges the outputs from a common mode of 0.5 VDD at 1.62 V. A wider pair kicks the fixed node harder, and the kick is already 0.0049 of its 0.005 VDD. A larger filter capacitor would take the kick but slow the settling, which misses its own row. The row stays open as out of reach. The 3 ns beyond it add under 0.1 mV of VGND rise at fs, where VGND rises about 29 mV per period from the trip.
 
 ## Trim search on transistors
 
 The trim bench runs the logic's own search: the synthesised cells of the detector's cone, the extracted detector, the sense pin forced to 0.90 V through the tester's 1 kOhm at 1.80 V and 27 C, and one transient of 6.4 us in which `done` must rise at the sixth rising edge of `eval_clk`. Before the search moved into the logic, the bench drove each trial's code on `trim` from its control loop, one transient a trial. On the nominal die at tt with the same extracted detector, both returned code 16 and the same trimmed trip, 0.50146 VDD (`signoff sim signoff/bomret.toml trim --corner tt --samples 0`, the control-loop search in a copy of the tree at 94385b0, the logic's search on the working tree that followed). No test-mode trial left `above` set into the next high phase.
+
+In the CI run of 4a644bd, the first with the logic's search and the 4.3 um ladder unit, the trimmed spread at ss and sf was 0.0031 and 0.0029 VDD (one sigma) with a worst error of -0.0095 VDD, against 0.0016 and 0.0017 in the run of 2d84f2e. The mismatch draws differ between the two runs, since the netlists differ. On ss sample 2, rerun with the search's waveforms saved, the trial at code 14 read VGND below the tap with VGND 30.7 mV above the fixed node at the decision, and the trial at code 13 read it above with 41.6 mV, so the search kept code 13. In use at 1.62 V and 0 C the same die's trip at code 16 sat 0.0098 VDD (16 mV) above its tap, and code 14 would have trimmed it to 0.4998 VDD. Its comparator offset thus differs by at least 9 mV between the search at 1.80 V and 27 C and use at 1.62 V and 0 C. Whether the search's back-to-back trials (each starting from the last one's residue on the filter, where the control-loop search started each trial from a discharged ladder) add to this was not separated. The trimmed trip stays within 0.4905 to 0.5035 VDD over every corner and sample.
 
 ## Model parameters
 
@@ -138,18 +140,20 @@ Every figure is in VDD, from `signoff sim signoff/bomret.toml trim --corner ss` 
 
 ## Run times
 
-The whole of `.ci/run` on a clean clone of 2d84f2e took 4592 s of wall time on eight cores, with nothing else of ours running. Each figure below runs from a run's first to its last file.
+The whole of `.ci/run` on a clean clone of 4a644bd took 4798 s of wall time on eight cores, with nothing else of ours running. Each figure below runs from a run's first to its last file.
 
 | Bench | Minutes per run | Runs in CI | CPU minutes in CI |
 |---|---|---|---|
-| retention | 29.0 to 32.9 | 5 | 157 |
-| trim | 2.0 to 4.6 | 50 | 155 |
-| margin | 2.8 to 7.4 | 25 | 103 |
-| sense_ramp | 8.1 to 10.1 | 5 | 45 |
-| eval_clk_stopped | 19.2 | 1 | 19 |
-| power | 2.5 to 6.6 | 2 | 9 |
-| evaluate | 4.5 | 1 | 5 |
+| trim | 3.6 to 4.8 | 50 | 205 |
+| retention | 26.1 to 29.6 | 5 | 142 |
+| margin | 2.9 to 6.9 | 25 | 100 |
+| sense_ramp | 8.0 to 9.4 | 5 | 43 |
+| eval_clk_stopped | 17.8 | 1 | 18 |
+| power | 2.5 to 6.4 | 2 | 9 |
+| evaluate | 5.6 | 1 | 6 |
 | read_timing | 1.5 | 2 | 3 |
-| tap_settling, vgnd_load, standby, noise, gated, wake | 0.1 to 0.9 | 17 | 7 |
+| model | 2.4 | 1 | 2 |
+| flow | 1.2 | 1 | 1 |
+| tap_settling, vgnd_load, standby, noise, gated, wake, logic, reset | 0.0 to 1.0 | 19 | 8 |
 
-The total is about 503 CPU minutes, against 535 in the run of 0e977b0, and CI still misses its aim of 30 minutes by 47 minutes. The wake clock without breakpoints cut a retention run from 46 to 51 minutes to 29 to 33, while the extracted detector made each trim run slower (2.0 to 4.6 minutes against 1.5 to 2.3) and the drawn detector's own sign-off, with its two planted faults, adds about 3 minutes after the macro's. About 3.5 minutes of every whole-circuit run go to building the circuit before the first time point. A retention deck at tt that only built the circuit took 218 s, of which 217 s were ngspice's subcircuit and parameter expansion, spent in string comparisons. Each whole-circuit ngspice run holds about 2.9 GB. A transient point of the whole circuit takes about 6 Newton iterations, and on the first 0.6 us of the retention deck neither a reltol of 2e-3, a larger abstol or vntol, nor Gear integration lowered the run time by more than 5%.
+The total is about 535 CPU minutes, against 503 in the run of 2d84f2e, and CI misses its aim of 30 minutes by 50 minutes. The trim runs grew from 2.0 to 4.6 minutes to 3.6 to 4.8: the search now runs in one transient through the logic's own cone, which has 51 cells instead of 17 with the search's flip-flops, and each Newton iteration of the detector transient carries them. About 3.5 minutes of every whole-circuit run go to building the circuit before the first time point. A retention deck at tt that only built the circuit took 218 s, of which 217 s were ngspice's subcircuit and parameter expansion, spent in string comparisons. Each whole-circuit ngspice run holds about 2.9 GB. A transient point of the whole circuit takes about 6 Newton iterations, and on the first 0.6 us of the retention deck neither a reltol of 2e-3, a larger abstol or vntol, nor Gear integration lowered the run time by more than 5%.

@@ -1,0 +1,196 @@
+# bomret datasheet
+
+bomret is a 256-bit SRAM bank for SKY130 microcontrollers, read and written as 64 words of 4 bits at up to 50 MHz. Its array sits on a virtual ground (VGND) under an nfet_01v8 footer. While the bank sleeps the footer is off, array leakage charges VGND, and the cells hold their data until VDD minus VGND falls to their retention voltage. A clocked detector compares VGND with a trimmed tap of a resistor ladder once per period of `eval_clk` and clears `valid` before any cell can flip. A chip that finds `valid` at 1 after a sleep wakes the bank and uses its contents without refetching them. A chip that finds it at 0 refills the bank and sets `valid` again.
+
+The detector trips at 0.50 VDD plus or minus 0.03 VDD after production trim, over 1.62 to 1.98 V and 0 to 70 C. The trim code is found by a successive-approximation search in the macro's own logic, once, at 1.80 V and 27 C, and held by the chip.
+
+Every figure below names its source: the schematic bank and logic, the extracted detector, or the real-number model. Figures come from the CI run of 4a644bd (`.ci/run` on a clean clone, 2026-12-25) unless a row says otherwise.
+
+## Block diagram
+
+```
+   clk en we addr wdata sleep validate rst_n        eval_clk test trim[4:0]
+    |        |                |                      |       |
+ +--v--------v----------------v-----------+   +------v-------v------+
+ | logic (sky130_fd_sc_hd)                |   | evaluation gating,  |
+ | input registers, access timing, valid, |-->| trim search         |-----> code[4:0], done
+ | sleep and wake                         |   | power fire arm      |
+ +--+-----------------------------+-------+   +---------+-----------+
+    | row col din pre_n wl_en     | footer_on           | select[4:0]
+    v we_en sa_en                 v                     v
+ +---------------------------------------+   +---------------------------------+
+ | bank: decoder, precharge, write       |   | detector: header, ladder with   |
+ | drivers, 4:1 column mux, 4 sense      |   | trim trees, StrongARM, latch    |
+ | amplifiers, 16 x 16 array, footer     |   |        ^ VGND        above ---->| to valid
+ |        VGND --------------------------+---+--------+                        |
+ +---------------------------------------+   +---------------------------------+
+                 VGND leaves the macro as the sense pin
+```
+
+## Pins
+
+| Pin | Direction | Width | Function |
+|---|---|---|---|
+| vdd, vss | supply | | 1.62 to 1.98 V, ground |
+| clk | input | 1 | access clock, up to 50 MHz; may be parked while asleep |
+| rst_n | input | 1 | asynchronous reset, active low; clears `valid`, the trim search and the evaluation gating |
+| en, we | input | 1 | access and write enable, sampled at the rising edge of clk |
+| addr | input | 6 | word address, [5:2] row, [1:0] column |
+| wdata | input | 4 | write data, sampled with `addr` |
+| rdata | output | 4 | read data, valid before the rising edge that ends the read cycle, held until the next read |
+| sleep | input | 1 | 1 turns the footer off, sampled at the rising edge of clk |
+| validate | input | 1 | sampled at clk; sets `valid` |
+| eval_clk | input | 1 | evaluation clock, 1 MHz, 50% duty; must run while asleep and in test mode, parked low otherwise |
+| valid | output | 1 | set by `validate`, cleared by reset or by a trip |
+| trim | input | 5 | trim code from production test, held by the chip |
+| test | input | 1 | test mode: footer off, trim search on the forced sense pin |
+| code | output | 5 | result of the trim search |
+| done | output | 1 | 1 once `code` holds the result; cleared when `test` falls |
+| sense | analog | 1 | VGND; left open in use, forced by the tester in test mode |
+
+Inputs are driven by standard cells and outputs load one standard-cell input each in every bench. The sense pin carries the bank's VGND capacitance (about 12 pF with the reservoir) and must be left open in use.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| supply | 1.62 | 1.80 | 1.98 | V |
+| temperature | 0 | 27 | 70 | C |
+| clk frequency | | | 50 | MHz |
+| eval_clk frequency | | 1 | | MHz |
+| eval_clk duty | | 50 | | % |
+| tester source on sense, test mode | | | 1 | kOhm |
+
+The corners used throughout are tt (1.80 V, 27 C), ss (1.62 V, 0 C, resistors and capacitors high), ff (1.98 V, 70 C, resistors and capacitors low), sf (1.62 V, 70 C) and fs (1.62 V, 70 C).
+
+## Normal use
+
+1. Release `rst_n`. `valid` reads 0.
+2. Write all 64 words at up to 50 MHz, with `en` and `we` set at each rising edge of clk.
+3. Assert `validate` for one clk cycle. `valid` rises at the next rising edge.
+4. To sleep, set `sleep` at a rising edge of clk. The footer turns off, the wordlines are held low and the precharge stays on. clk may then be parked. `eval_clk` must keep running.
+5. The detector arms at the second rising edge of `eval_clk` after the clk edge that sampled `sleep`, and makes its first decision at the falling edge half a period later, so within 2.5 us. From then on it decides once per period.
+6. To wake, clear `sleep` at a rising edge of clk. The footer turns on after that edge, and an access presented at the same edge is dropped. The first access may come at the next rising edge. Read `valid`: at 1 the contents are intact, at 0 the bank must be refilled and validated again.
+
+Once `valid` falls while the bank is asleep, the detector stops evaluating until the bank wakes, because nothing is left to guard. A trip is seen at most one period of `eval_clk` plus the decision (up to 14.1 ns at ss on the extracted detector) after VGND crosses the tap.
+
+## Timing
+
+| Parameter | Value | Corner | Source |
+|---|---|---|---|
+| access cycle | 20 ns (one clk period) | all | schematic, retention and read_timing benches |
+| read data valid | before the rising edge that ends the read | ss, ff | schematic, read_timing bench |
+| wake, VGND from 0.55 VDD to below 50 mV after the footer turns on | 1.36 ns (limit 20) | ss | schematic, wake bench |
+| first access after wake | next rising edge of clk after the one that samples `sleep` low | all | schematic, sense_ramp bench (first_access row) |
+| detector armed after sleep | second rising edge of `eval_clk` | all | logic bench |
+| trip to `valid` low | one `eval_clk` period plus 14.1 ns at worst | all | extracted detector, trim bench |
+| trim search, `test` rising to `done` | at most 7 periods of `eval_clk` | | logic bench |
+
+## Specification
+
+<!-- rows: generated by scripts/datasheet.py; do not edit by hand -->
+| Row | Limit | Value, worst first | Where | Source | Run |
+|---|---|---|---|---|---|
+| function_typical | at most 0 | 0 | tt | schematic bank and logic, extracted detector | CI of 4a644bd |
+| function_corners | at most 0 | 0 | tt, ss, ff, sf, fs | schematic bank and logic, extracted detector | CI of 4a644bd |
+| trip_trimmed | 0.47 to 0.53 VDD | 0.49047 VDD (0.49047 to 0.50346 VDD) | ss sample 4 | extracted detector | CI of 4a644bd |
+| trip_untrimmed (stretch) | reported | 0.47897 to 0.51796 VDD | all | extracted detector | CI of 4a644bd |
+| retention_margin | at least 100 mV | 143.6 mV (143.6 to 897.4 mV) | fs sample 5 | schematic bank, extracted detector | CI of 4a644bd |
+| wake | at most 20 ns | 1.3592 ns | ss | schematic | CI of 4a644bd |
+| standby | at most 50 nW | 0.66405 nW | ff | extracted detector | CI of 4a644bd |
+| mean_current | at most 2 uA | 1.7529 uA | tt | extracted detector | CI of 4a644bd |
+| model_agreement | at most 10 % | 0.7691 % | tt temp=70 | model against schematic bank | CI of 4a644bd |
+| gated_current (stretch) | at most 20 % | 5.179 % | ff | schematic | CI of 4a644bd |
+| logic_bench | at most 0 | 0 | tt | RTL and model | CI of 4a644bd |
+| trim_search_bench | at most 0 | 0 | tt | RTL and model | CI of 4a644bd |
+| logic_reset | at most 0 | 0 | tt | mapped netlist, kit cell models | CI of 4a644bd |
+| flow_routing | at most 0 | 0 | tt | stock OpenROAD flow | CI of 4a644bd |
+| flow_setup_slack | at least 0 ns | 1.091 ns | tt | stock OpenROAD flow | CI of 4a644bd |
+| flow_hold_slack | at least 0 ns | 0.065 ns | tt | stock OpenROAD flow | CI of 4a644bd |
+<!-- end rows -->
+
+## Retention window
+
+The retention window is the time from sleep until `valid` falls, with VGND starting at 0 V. It comes from the real-number model, whose parameters are taken from block simulations at each corner and temperature (`make model_records`, written to `doc/records/`).
+
+| Corner | Supply | 0 C | 27 C | 70 C |
+|---|---|---|---|---|
+| tt | 1.80 V | 40.6 ms | 4.16 ms | 242 us |
+| ss | 1.62 V | 638 ms | 52.2 ms | 2.03 ms |
+| ff | 1.98 V | 2.56 ms | 370 us | 35.4 us |
+| sf | 1.62 V | never (VGND settles at 554 mV) | never (777 mV) | 8.50 ms |
+| fs | 1.62 V | 696 us | 125 us | 15.5 us |
+
+The trip is taken as the trimmed tap plus the offset that the search found at 1.80 V and 27 C, at every temperature. At ff and 70 C the model's 35.4 us compares with 36.5 us from the transistors in the power bench, and at fs and 70 C its 15.5 us with the 15.5 us after which `valid` fell in the retention bench, both in the CI run of 4a644bd. Where VGND settles below the trip, `valid` stays at 1 for the whole sleep and the cells keep their data, since VGND then stays far from the flip level.
+
+![Retention window and longest evaluation period against temperature](retention.png)
+
+## Power
+
+| Figure | tt | ff | Source |
+|---|---|---|---|
+| bank awake, footer on, clk parked | 6.6 nA | 537 nA | schematic, power bench |
+| bank gated | 6.2 nA (evaluating, VGND still near 0) | 202 nA (after the trip) | schematic, power bench |
+| detector mean current, one evaluation per microsecond | 1.75 uA | | extracted detector, evaluate bench |
+| detector energy per evaluation | 3.13 pJ | 4.18 pJ | extracted detector, power bench |
+| detector standby, `eval_clk` parked | | 0.66 nW | extracted detector, standby bench |
+
+The detector spends most of the energy of a gated bank. At tt the bank leaks a few nanoamperes, and a detector that evaluates once per microsecond draws about 260 times as much, so gating a typical die costs power until VGND reaches the trip and the evaluations stop. Gating pays where the bank leaks, at high temperature and fast process. The break-even sleep time is the time after which the gated bank and the detector have drawn less charge than the bank would have drawn awake.
+
+| Corner | Bank awake | Bank gated, at the trip | Energy per evaluation | Trip | Break-even |
+|---|---|---|---|---|---|
+| tt, 27 C | 3.93 nA | 0.16 nA | 3.13 pJ | 4.16 ms | 1.9 s |
+| ss, 0 C | 0.19 nA | 0.016 nA | 2.54 pJ | 638 ms | 1.6 h |
+| ff, 70 C | 529 nA | 23 nA | 4.18 pJ | 35.4 us | 182 us |
+| sf, 70 C | 7.8 nA | 1.3 nA | 2.54 pJ | 8.50 ms | 2.1 s |
+| fs, 70 C | 672 nA | 13 nA | 2.54 pJ | 15.5 us | 54 us |
+
+The bank currents here come from the model bench, which runs the bank with a gmin of 1e-15 S. The power bench keeps the kit's default of 1e-12 S, which adds about 2.7 nA to the awake bank at tt (6.6 nA there). The energy per evaluation comes from the power bench of the CI run of 4a644bd at tt and ff, and at ss, sf and fs is tt's scaled by the square of the supply. The currents, trips and break-even times are from `make model_records` on the tree committed as 4a644bd.
+
+A chip that knows its temperature can slow `eval_clk` when it is cool. The longest period that still keeps the retention margin of 100 mV is given below, from the model's VGND rise over one period from the trip. It uses the flip level of each corner at that corner's own temperature at every temperature.
+
+| Corner | Flip level | Trip | 0 C | 27 C | 70 C |
+|---|---|---|---|---|---|
+| tt | above 1790 mV | 906 mV | any | any | any |
+| ss | above 1610 mV | 806 mV | any | any | any |
+| ff | 1459 mV | 996 mV | 3.2 ms | 407 us | 33 us |
+| sf | above 1610 mV | 815 mV | any | any | any |
+| fs | 978 mV | 815 mV | 119 us | 20 us | 2.3 us |
+
+"any" means that VGND settles below the flip level less the margin, so the period is not bound by retention (the flip level there is a lower bound, since no wake up to VDD minus 10 mV lost a cell). Flip levels and trips are the worst of five samples in the margin bench of the CI run of 4a644bd, at each corner's own temperature. The specified 1 us period is needed at fs and 70 C only, where the longest is 2.3 us.
+
+## Trim procedure
+
+The tester runs the search once per die at 1.80 V and 27 C:
+
+1. Hold `sleep` low and `rst_n` high with the bank idle, and set `trim` to any value.
+2. Force the sense pin to 0.90 V (0.50 VDD) through a source of at most 1 kOhm and let it settle.
+3. Raise `test`. The footer turns off, the test-mode ladder unit is switched in and the evaluations arm at the second rising edge of `eval_clk`.
+4. Run `eval_clk` at 1 MHz. The logic tries one bit of `code` per period, most significant first, and keeps each bit while the comparator still finds the sense pin above the tap. `above` is cleared in every high phase, so each trial starts clear.
+5. Wait for `done`, at most 7 periods of `eval_clk` (7 us) after `test` rises, and read `code`.
+6. Lower `test` and release the sense pin. The chip fuses `code` and applies it on `trim` at every supply and temperature.
+
+The test-mode unit lowers every tap by 0.4 to 0.6 of a step, so the search, which keeps the highest tap below the forced level, lands on the tap nearest to 0.50 VDD at the search's own supply and temperature. One step is 0.0065 VDD. The tester time is the search's 7 us plus the settling of the forced pin on the bank's VGND capacitance (about 12 pF through 1 kOhm, well under 1 us).
+
+## Stopped eval_clk
+
+`eval_clk` must run while the bank sleeps. If it stops, no decision is made and `valid` is no longer guarded. Stopped in the low phase, the comparator holds its last decision and the header is off. Stopped in the high phase, the header keeps the ladder powered and the comparator stays in reset. In either case `valid` keeps the value it had, while VGND goes on rising. Over 20 us at ff the eval_clk_stopped bench saw no cell lost, because VGND stayed below the trip, but over 120 us (`make eval_clk_long`) a stop in the high phase left `valid` at 1 while every cell collapsed.
+
+## Known limits
+
+- The decision at the trip takes up to 14.1 ns at ss on the extracted detector, so a trip is seen up to 1014 ns after VGND crosses the tap, against the 1010 ns that the retention margin's budget allows. The extra few nanoseconds add under 0.1 mV of VGND rise at the fastest corner. Three redesigns of the comparator's loads and clock driver did not close it (see the design notes).
+- The search lands on the tap nearest to 0.50 VDD at 1.80 V and 27 C, but the comparator's offset moves between that condition and use. In the CI run of 4a644bd the trimmed trip spread was 0.0016 to 0.0024 VDD (one sigma) at tt, ff and fs and 0.0029 to 0.0031 at sf and ss, where some dies trimmed one step low (worst 0.4905 VDD). It stays well inside 0.47 to 0.53 VDD.
+- At tt, ss and sf no cell flipped with VGND held up to VDD minus 10 mV and woken, so the retention margin there is a lower bound.
+- Gating saves power only where the bank leaks more than the detector draws. On a typical die at room temperature the detector's evaluations cost more than the leakage they save until the trip, and the break-even sleep time is over a second.
+- The trip's temperature drift after trim is not modelled: the records keep the offset found at 1.80 V and 27 C at every temperature, while the trim bench shows the trimmed trip within 0.0095 VDD of 0.50 VDD over every corner and sample.
+- The comparator noise is an estimate from `.noise` (ngspice has no periodic noise analysis): 0.0013 to 0.0016 VDD at 3 sigma on the schematic detector.
+- `valid` is not guarded while `eval_clk` is stopped.
+- The sense pin carries the bank's VGND and its 12 pF reservoir, and must be left open in use. A load on it moves the retention window.
+
+## Plots
+
+![VGND against time after gating, model and transistors](vgnd_model.png)
+
+![Trip against corner, trimmed and untrimmed](trip_corners.png)
+
+![Detector layout](detector_layout.png)
