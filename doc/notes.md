@@ -28,6 +28,7 @@ Each entry gives what failed, why, and what was changed.
 - **Trip offset from the comparator clock wire.** In the first drawn detector the comparator clock `fire_d` ran beside `outn` for about 55 um on met3, which coupled 5.7 fF into `outn` against 1.9 fF into `outp`. Each firing pushed both outputs about 0.3 V above the supply, the untrimmed trip at tt moved from 0.501 to 0.5215 VDD, and the search landed on code 13 instead of 16. The clock now runs at least 2 um from both outputs, the two output tracks swap order so that each sees the clock alike (1.86 and 1.85 fF), and the drivers are mirrored to face the comparator, which shortened both outputs to about 13 fF. A nominal die at tt then trimmed to code 16 with the trip at 0.49996 VDD (`signoff sim signoff/bomret.toml trim --corner tt --samples 0` on the circuit of 02cde74).
 - **Ladder settling after extraction.** The first ladder was one row with the two halves alternating slot by slot, so every unit sat beside one at a very different voltage, and its 64 taps reached the trees through a channel of 64 met3 tracks. Extracted, the coupling between the halves was 189 fF and the fixed node at ss was still 0.0052 VDD short of its settled value at the decision (0.002 allowed). Dropping the couplings between ladder nodes from the netlist halved that error. The ladder is now four rows in ABBA order of halves with a guard ring between rows (1.1 fF between the halves), and its taps land over the tree inputs. The error was then 0.0026 VDD at ss in the CI run of 2d84f2e, still over the row. The fixed node settles as one pole of about 91 ns there (the ladder's source resistance on the 0.25 pF filter), and the filter cannot shrink, because the kick is at its limit. Every ladder unit and the test-mode unit are now 4.3 um long instead of 4.8, which cuts a unit from 6249 to 5708 Ohm at ss and 0 C, and the error at ss fell to 0.00159 VDD, at fs to 0.00054 and at sf to 0.00058 (`signoff sim signoff/bomret.toml tap_settling --samples 0` at each corner, in a copy of the tree with the change). The mean current at tt rose from 1.66 to 1.75 uA, and the shorting switch of the test-mode unit reads 0.0392 of a unit at sf and 0 C against 0.05.
 - **Kick through the input-pair dummies.** The first drawn comparator made each half of its input pair one four-finger device whose end dummies had their gates tied to the pair's drains, so the dummy beside the fixed node's fingers carried `xp` next to the input gate, about 1 fF of coupling. Extracted, the kick at tt was 0.0060 VDD against 0.005 allowed (the schematic kicked at most 0.0035 VDD over every corner and sample in the CI run of 0e977b0). The dummies are now separate devices with every terminal on vss, which halved that coupling, and the kick over every corner and sample is 0.0026 to 0.0049 VDD in the CI run of 2d84f2e.
+- **Wake bench passed a footer that conducts while asleep.** With the footer switch gates tied to the first stage of the footer driver (the planted fault), VGND was already at 0 V before `footer_on` rose, and the wake bench read -1.05 ns, a pass. The bench now searches the VGND fall from the `footer_on` edge on, so such a footer gives no value and fails the row. The wake at ss is unchanged at 1.36 ns.
 
 ## Trip delay on the extracted detector
 
