@@ -1,12 +1,23 @@
+import concurrent.futures
+import contextlib
+import fcntl
 import os
 import pathlib
 import re
 import subprocess
 import sys
+import time
 
 
 class BenchError(RuntimeError):
     pass
+
+
+# A whole-circuit run holds 2.5 to 3.3 GB. Sign-off runs eight benches side by side, so the
+# whole-circuit simulations of every bench share these slots, which keeps the peak inside 19 GB.
+SLOTS = pathlib.Path(__file__).resolve().parents[2] / "build" / "slots"
+WHOLE_SLOTS = int(os.environ.get("BOMRET_WHOLE_SLOTS", "5"))
+SLOT_POLL = 2.0             # seconds between tries for a free slot
 
 
 def environment():
@@ -33,21 +44,63 @@ def includes(corner, root, blocks):
     return [corner["header"], corner["netlist"]] + [root / block for block in blocks]
 
 
-def ngspice(deck_text, folder, name):
-    """Run one batch ngspice deck and return its log; any error or failed measure raises."""
+@contextlib.contextmanager
+def whole_slot():
+    """Hold one of WHOLE_SLOTS lock files under build/slots, waiting for one to come free."""
+    SLOTS.mkdir(parents=True, exist_ok=True)
+    while True:
+        for number in range(WHOLE_SLOTS):
+            handle = open(SLOTS / f"whole{number}.lock", "w")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield number
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(SLOT_POLL)
+
+
+def ngspice(deck_text, folder, name, whole=False):
+    """Run one batch ngspice deck and return its log; any error or failed measure raises.
+
+    A whole-circuit deck (`whole`) waits for a slot. The CPU seconds and peak resident
+    memory of the run are added to costs.txt in `folder`.
+    """
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
-    result = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)],
-                            cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    with contextlib.ExitStack() as stack:
+        if whole:
+            stack.enter_context(whole_slot())
+        with open(folder / f"{name}.out", "w") as output:
+            started = time.monotonic()
+            process = subprocess.Popen(["ngspice", "-b", "-o", str(log), str(deck)], cwd=folder,
+                                       stdin=subprocess.DEVNULL, stdout=output, stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+    with open(folder / "costs.txt", "a") as costs:
+        costs.write(f"{name} wall_s={time.monotonic() - started:.1f} cpu_s={usage.ru_utime + usage.ru_stime:.1f} "
+                    f"peak_mb={usage.ru_maxrss / 1024:.0f}\n")
     text = log.read_text() if log.exists() else ""
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited {result.returncode} on {deck}; see {log}")
+    if process.returncode != 0:
+        raise BenchError(f"ngspice exited {process.returncode} on {deck}; see {log}")
     for line in text.splitlines():
         lowered = line.lower()
         if re.search(r"\berror\b", lowered) or ("meas" in lowered and "fail" in lowered):
             raise BenchError(f"ngspice reported '{line.strip()}' on {deck}; see {log}")
     return text
+
+
+def ngspice_together(decks, folder, whole=False):
+    """Run several decks at once, given as (text, name) pairs; returns their logs in order."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        runs = [pool.submit(ngspice, text, folder, name, whole) for text, name in decks]
+        return [run.result() for run in runs]
 
 
 def printed(log, name):
