@@ -18,4 +18,7 @@ python3 scripts/logic_to_spice.py \
   --spice build/logic/bomret_logic.spice \
   --verilog build/logic/bomret_logic.v \
   --cone power,fire,arm,shift,select \
-  --cone-spice build/logic/bomret_logic_cone.spice
+  --cone-spice build/logic/bomret_logic_cone.spice \
+  --hold test=0 \
+  --held-spice build/logic/bomret_logic_held.spice \
+  --liberty "$LIBERTY"

@@ -3,6 +3,7 @@
 structural Verilog netlist, both with the port order of the RTL."""
 
 import argparse
+import itertools
 import json
 import re
 import sys
@@ -62,8 +63,13 @@ def write_spice(path, top, title, ports, instances, pins, spice_name):
         out.write(f".ends {top}\n")
 
 
-def cone(instances, outputs, ports):
-    """Instances in the fan-in cone of the named output ports, in netlist order."""
+def cone(instances, outputs, ports, constant=None):
+    """Instances in the fan-in cone of the named output ports, in netlist order.
+
+    The walk stops at bits in `constant`, except where such a bit is one of the
+    named ports, whose driver is kept so that the port stays driven.
+    """
+    constant = constant or {}
     driver = {}
     for index, (_, _, connections) in enumerate(instances):
         for pin, bits in connections.items():
@@ -73,15 +79,94 @@ def cone(instances, outputs, ports):
     if missing:
         sys.exit(f"no output port {', '.join(missing)} for the cone")
     pending = [bit for name in outputs for bit in ports[name]["bits"]]
+    port_bits = set(pending)
     kept = set()
     while pending:
         bit = pending.pop()
         index = driver.get(bit)
-        if index is None or index in kept:
+        if index is None or index in kept or (bit in constant and bit not in port_bits):
             continue
         kept.add(index)
         pending += [bits[0] for pin, bits in instances[index][2].items() if pin not in OUTPUT_PINS]
     return [instance for index, instance in enumerate(instances) if index in kept]
+
+
+# CONSTANTS
+def liberty_cells(path, kinds):
+    """Output functions of each cell kind, and for a flip-flop its clear and preset, from a Liberty file."""
+    text = open(path).read()
+    cells = {}
+    for kind in kinds:
+        start = text.find(f'cell ("{kind}")')
+        if start < 0:
+            sys.exit(f"cell {kind} is not in {path}")
+        end = text.find("\n    cell (", start + 1)
+        block = text[start:end if end > 0 else len(text)]
+        outputs = {}
+        for pin, body in re.findall(r'pin\s*\("(\w+)"\)\s*\{(.*?)\n\s{8}\}', block, re.S):
+            found = re.search(r'\bfunction\s*:\s*"([^"]*)"', body)
+            if found and pin in OUTPUT_PINS:
+                outputs[pin] = found.group(1)
+        flop = {}
+        for key in ("clear", "preset"):
+            found = re.search(rf'\b{key}\s*:\s*"([^"]*)"', block)
+            if found:
+                flop[key] = found.group(1)
+        if not outputs:
+            sys.exit(f"no output function for {kind} in {path}")
+        cells[kind] = {"outputs": outputs, "flop": flop}
+    return cells
+
+
+def evaluate(function, values):
+    """A Liberty function (!, &, |, ^, parentheses) of pins given as {pin: 0 or 1}."""
+    expression = function.replace("!", " not ").replace("&", " and ").replace("|", " or ").replace("^", " != ")
+    names = set(re.findall(r"[A-Za-z_]\w*", expression)) - {"not", "and", "or"}
+    unknown = names - set(values)
+    if unknown:
+        raise KeyError(f"function {function!r} reads {', '.join(sorted(unknown))}")
+    return int(bool(eval(expression, {"__builtins__": {}}, dict(values))))
+
+
+def settled(function, inputs, constant):
+    """The value of `function` when it is the same for every level of its inputs that are not constant, else None."""
+    free = [pin for pin in inputs if inputs[pin] not in constant]
+    fixed = {pin: constant[bits] for pin, bits in inputs.items() if bits in constant}
+    results = {evaluate(function, {**fixed, **dict(zip(free, levels))})
+               for levels in itertools.product((0, 1), repeat=len(free))}
+    return results.pop() if len(results) == 1 else None
+
+
+def constant_bits(instances, cells, held):
+    """Every net bit that is constant once the bits in `held` ({bit: 0 or 1}) are held.
+
+    A combinational output is constant when its function no longer depends on
+    its free inputs, and a flip-flop's output when its clear or preset is
+    constantly active.
+    """
+    constant = dict(held)
+    changed = True
+    while changed:
+        changed = False
+        for _, kind, connections in instances:
+            inputs = {pin: bits[0] for pin, bits in connections.items() if pin not in OUTPUT_PINS}
+            cell = cells[kind]
+            state = None
+            if cell["flop"]:
+                for key, level in (("clear", 0), ("preset", 1)):
+                    if key in cell["flop"] and settled(cell["flop"][key], inputs, constant) == 1:
+                        state = level
+            for pin, function in cell["outputs"].items():
+                if pin not in connections or connections[pin][0] in constant:
+                    continue
+                if cell["flop"]:
+                    value = None if state is None else {"IQ": state, "IQ_N": 1 - state}.get(function.strip())
+                else:
+                    value = settled(function, inputs, constant)
+                if value is not None:
+                    constant[connections[pin][0]] = value
+                    changed = True
+    return constant
 
 
 def main():
@@ -94,7 +179,12 @@ def main():
     parser.add_argument("--verilog", required=True)
     parser.add_argument("--cone", help="comma-separated output ports whose fan-in cone is written alone")
     parser.add_argument("--cone-spice", help="SPICE file of that cone, same ports, subcircuit TOP_cone")
+    parser.add_argument("--hold", help="comma-separated PORT=LEVEL held for a second cone of the same outputs")
+    parser.add_argument("--held-spice", help="SPICE file of the held cone, same ports, subcircuit TOP_held")
+    parser.add_argument("--liberty", help="Liberty of the kit's cells, read for functions, with --hold")
     args = parser.parse_args()
+    if args.hold and not (args.cone and args.held_spice and args.liberty):
+        sys.exit("--hold needs --cone, --held-spice and --liberty")
 
     module = json.load(open(args.json))["modules"][args.top]
     ports = rtl_ports(args.rtl, args.top)
@@ -156,6 +246,22 @@ def main():
         write_spice(args.cone_spice, f"{args.top}_cone",
                     f"fan-in cone of {args.cone} in {args.top}, written by scripts/logic_to_spice.py",
                     spice_ports, kept, pins, spice_name)
+    if args.hold:
+        held = {}
+        for item in args.hold.split(","):
+            name, _, level = item.partition("=")
+            if name not in module["ports"] or module["ports"][name]["direction"] != "input" or level not in "01":
+                sys.exit(f"cannot hold '{item}': not an input port held at 0 or 1")
+            held.update({bit: int(level) for bit in module["ports"][name]["bits"]})
+        constant = constant_bits(instances, liberty_cells(args.liberty, {kind for _, kind, _ in instances}), held)
+        ports_bits = {bit for entry in module["ports"].values() for bit in entry["bits"]}
+        held_name = dict(spice_name)
+        held_name.update({bit: "vdd" if level else "vss" for bit, level in constant.items() if bit not in ports_bits})
+        kept = cone(instances, [name for name in args.cone.split(",") if name], module["ports"], constant)
+        write_spice(args.held_spice, f"{args.top}_held",
+                    f"fan-in cone of {args.cone} in {args.top} with {args.hold} held, nets that are then "
+                    f"constant tied to their rail, written by scripts/logic_to_spice.py",
+                    spice_ports, kept, pins, held_name)
 
     # VERILOG
     with open(args.verilog, "w") as out:
