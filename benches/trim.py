@@ -12,7 +12,7 @@ MID_CODE = 16
 
 def main():
     corner = environment()
-    code, trips, waves, clear_failures = trim_and_ramp(corner, ROOT, untrimmed_code=MID_CODE)
+    code, trips, waves, clear_failures, again = trim_and_ramp(corner, ROOT, untrimmed_code=MID_CODE)
     trimmed = trips["trimmed"]
     print(f"trim_code = {code}")
     print(f"trip_vdd = {trimmed.level:.5f}")
@@ -23,6 +23,7 @@ def main():
     print(f"kick_vdd = {kick(waves['trimmed'], 'v(xdetector.n93)', trimmed.decided, corner['vdd']):.5f}")
     print(f"sense_kick_vdd = {kick(waves['trimmed'], 'v(vgnd)', trimmed.decided, corner['vdd']):.5f}")
     print(f"test_clear_failures = {clear_failures}")
+    print(f"ramps_again = {again}")
 
 
 if __name__ == "__main__":

@@ -1,10 +1,15 @@
+import math
 import os
 
+from bomret.model_fit import tap
 from bomret.run import BenchError, ngspice, printed
 from bomret.trip import crossing_time, crossing_times, decided_trip, index_at, value_at
 from bomret.waveform import WaveformError, read_wrdata
 
-BLOCKS = ["build/logic/bomret_logic_cone.spice"]
+# The search needs the logic's whole cone. Outside test mode the search's registers sit in reset,
+# so the ramps take the cone with test held low, whose constant nets are tied to their rails.
+CONES = {"search": ("build/logic/bomret_logic_cone.spice", "bomret_logic_cone"),
+         "use": ("build/logic/bomret_logic_held.spice", "bomret_logic_held")}
 LOGIC_INPUTS = ["en", "we"] + [f"addr{k}" for k in range(6)] + [f"wdata{k}" for k in range(4)]
 
 # A tenfold tighter reltol moves no trip by more than 0.0005 VDD at this one (see doc/notes.md).
@@ -13,11 +18,18 @@ RELTOL = os.environ.get("BOMRET_RELTOL", "1e-5")
 PERIOD = 1e-6
 FIRST_DECISION = 1.6e-6     # second rising edge of eval_clk arms, the falling edge decides
 RAMP_START = 1.0e-6
-COARSE_WINDOW = 0.045       # of vdd either side of the nominal tap
-COARSE_RATE = 0.006         # of vdd per evaluation period
-FINE_BELOW = 0.0045         # of vdd below the coarse trip
-FINE_ABOVE = 0.0045
+TARGET = 0.5                # of vdd, the level that the search trims to
+# RAMPS
+# A coarse ramp spans the trip that the search predicts, and a fine ramp the coarse one's bracket
+# with a margin either side. A ramp that misses its trip is run again wider (see trim_and_ramp).
+NARROW_WINDOW = 0.018       # of vdd either side of the predicted trip
+NARROW_RATE = 0.004         # of vdd per evaluation period
+WIDE_WINDOW = 0.045         # of vdd either side of the nominal tap
+WIDE_RATE = 0.006
+FINE_MARGIN = 0.001         # of vdd beyond the coarse bracket at either end
+FINE_WIDE_MARGIN = 0.004
 FINE_RATE = 0.0005
+RAMP_STEP = 50e-9           # longest time step of a ramp
 SAVED = ["v(vgnd)", "v(fire)", "v(above)", "v(xdetector.n93)", "v(xdetector.outp)", "v(xdetector.outn)"]
 SEARCH_SAVED = SAVED + [f"v(code{k})" for k in range(5)] + ["v(done)"]
 SEARCH_VDD = 1.8
@@ -30,6 +42,10 @@ FIXTURE = """\
 * SUPPLY
 Vdd vdd 0 {vrun}
 Vss vss 0 0
+
+* DETECTOR
+* Placed first, so that its mismatch draws are the same whichever logic cone follows.
+Xdetector vgnd power fire arm shift sel0 sel1 sel2 sel3 sel4 above vdd vss detector
 
 * PINS
 * One clk pulse samples sleep after reset; eval_clk rises at 0.1 us and every microsecond after.
@@ -55,12 +71,11 @@ Rsense sense_in vgnd 1k
 * 22 x 22 um, near 0.98 pF, below the bank's own VGND capacitance at every corner (vgnd_load bench)
 Xbank_load vgnd vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* LOGIC AND DETECTOR
+* LOGIC
 Xlogic clk rst_n {tied} sleep tie_low eval_clk test trim0 trim1 trim2 trim3 trim4 above
 + tie_low tie_low tie_low tie_low row0 row1 row2 row3 col0 col1 col2 col3 din0 din1 din2 din3
 + pre_n wl_en we_en sa_en footer_on power fire arm shift sel0 sel1 sel2 sel3 sel4 valid
-+ code0 code1 code2 code3 code4 done vdd vss bomret_logic_cone
-Xdetector vgnd power fire arm shift sel0 sel1 sel2 sel3 sel4 above vdd vss detector
++ code0 code1 code2 code3 code4 done vdd vss {cone}
 Xload above vss vss vdd vdd above_n sky130_fd_sc_hd__inv_1
 """
 
@@ -92,7 +107,7 @@ alterparam vstart = {level}
 alterparam vstop = {level}
 reset
 option temp = {temp}
-tran 5n 6.4u
+tran 5n 6.4u 0 50n
 let code = 0
 {read_code}
 meas tran done_early find v(done) at=5.9u
@@ -112,14 +127,19 @@ echo "test_clear_failures = $&clear_failures"
 """
 
 
-def fixture():
-    return FIXTURE.replace("{trim}", TRIM).replace("{tied}", " ".join(["tie_low"] * len(LOGIC_INPUTS)))
+def fixture(cone):
+    return (FIXTURE.replace("{trim}", TRIM).replace("{tied}", " ".join(["tie_low"] * len(LOGIC_INPUTS)))
+            .replace("{cone}", CONES[cone][1]))
 
 
-def deck(title, corner, root, control, saved):
-    includes = [corner["header"], corner["netlist"]] + [root / block for block in BLOCKS]
+def deck(title, corner, root, control, saved, cone="use"):
+    """A detector deck driven by the logic's cone: "search" for test mode, "use" otherwise."""
+    includes = [corner["header"], corner["netlist"], root / CONES[cone][0]]
+    missing = [path for path in includes[2:] if not path.exists()]
+    if missing:
+        raise BenchError(f"{missing[0]} missing; run make build first")
     return "\n".join([title] + [f".include {path}" for path in includes] + [
-        fixture(),
+        fixture(cone),
         f".options klu reltol={RELTOL}",
         ".save " + " ".join(saved),
         ".control",
@@ -162,7 +182,7 @@ def ramp_control(vdd, temp, code, bottom, periods, rate, wave_file):
         f"alterparam tramp = {tramp * 1e6:.3f}u",
         "reset",
         f"option temp = {temp}",
-        f"tran 10n {(RAMP_START + tramp + 0.9 * PERIOD) * 1e6:.3f}u",
+        f"tran 10n {(RAMP_START + tramp + 0.9 * PERIOD) * 1e6:.3f}u 0 {RAMP_STEP * 1e9:g}n",
         f"wrdata {wave_file} {' '.join(SAVED)}",
     ])
 
@@ -209,51 +229,77 @@ def header_gate(wave, decided, vdd, settle=0.5e-9):
     return worst
 
 
-def trim_and_ramp(corner, root, untrimmed_code=None, name="trim", fine=True):
-    """Trim search at 1.80 V and 27 C, then coarse and fine rising ramps at the corner with the code held.
+def ramps(corner, root, plans, name):
+    """Rising ramps in one deck, `plans` giving each label its (code, bottom, top, rate) in shares of vdd.
 
-    Returns the code, the Trip of each ramp keyed "trimmed" and, when an untrimmed
-    code is given, "untrimmed", the records keyed likewise, and the number of
-    test-mode trials whose latch was not cleared by the next high phase. Without
-    `fine` the coarse ramps give the trips.
+    A ramp decides at `bottom`, every `rate` above it and at `top` or just past it.
+    Returns the (Trip, record) of each ramp that bracketed its trip and the labels of those that did not.
     """
     vdd, temp = corner["vdd"], corner["temp"]
-    codes = {"trimmed": "code"}
-    if untrimmed_code is not None:
-        codes["untrimmed"] = str(untrimmed_code)
+    # The record ends 0.9 periods after the ramp, before the last decision's outcome is read, hence the one more.
+    control = [ramp_control(vdd, temp, code, f"{bottom:.6f}", math.ceil((top - bottom) / rate - 1e-9) + 1, rate,
+                            f"{label}_{name}.txt")
+               for label, (code, bottom, top, rate) in plans.items()]
+    ngspice(deck("ramps", corner, root, "\n".join(control), SAVED), corner["dir"], name)
+    found, missed = {}, []
+    for label in plans:
+        try:
+            found[label] = read_ramp(corner, f"{label}_{name}")
+        except WaveformError:
+            missed.append(label)
+    return found, missed
 
-    control = [search_control()]
-    coarse_periods = round(2 * COARSE_WINDOW / COARSE_RATE)
-    for label, code in codes.items():
-        bottom = f"(0.40 + 0.2 * {code} / 31 - {COARSE_WINDOW})"
-        control.append(ramp_control(vdd, temp, code, bottom, coarse_periods, COARSE_RATE, f"{label}_coarse.txt"))
-    log = ngspice(deck("trim search and coarse ramps", corner, root, "\n".join(control), SEARCH_SAVED),
-                  corner["dir"], f"{name}_coarse")
+
+def bracketing(corner, root, first, second, name):
+    """Ramps by the plans in `first`, then those that missed by `second`, a function of a label."""
+    found, missed = ramps(corner, root, first, name)
+    if missed:
+        again, still = ramps(corner, root, {label: second(label) for label in missed}, f"{name}_wide")
+        if still:
+            raise BenchError(f"no {name} ramp bracketed the {', '.join(still)} trip")
+        found.update(again)
+    return found, len(missed)
+
+
+def trim_and_ramp(corner, root, untrimmed_code=None, name="trim"):
+    """Trim search at 1.80 V and 27 C, then coarse and fine rising ramps at the corner with the code held.
+
+    Returns the code, the Trip of each fine ramp keyed "trimmed" and, when an
+    untrimmed code is given, "untrimmed", the fine records keyed likewise, the
+    number of test-mode trials whose latch was not cleared by the next high
+    phase, and the number of ramps run again wider. The search trims to TARGET,
+    so the trip of a code is predicted to lie the taps' difference from it.
+    """
+    log = ngspice(deck("trim search", corner, root, search_control(), SEARCH_SAVED, cone="search"),
+                  corner["dir"], f"{name}_search")
     code = searched(log)
     clear_failures = int(printed(log, "test_clear_failures"))
     numbers = {"trimmed": code}
     if untrimmed_code is not None:
         numbers["untrimmed"] = untrimmed_code
-    if not fine:
-        trips, waves = {}, {}
-        for label in numbers:
-            trips[label], waves[label] = read_ramp(corner, f"{label}_coarse")
-        return code, trips, waves, clear_failures
 
-    control = []
-    for label, number in numbers.items():
-        coarse, _ = read_ramp(corner, f"{label}_coarse")
-        fine_periods = round((FINE_BELOW + FINE_ABOVE) / FINE_RATE)
-        control.append(ramp_control(vdd, temp, number, f"{coarse.level - FINE_BELOW:.6f}", fine_periods,
-                                    FINE_RATE, f"{label}_fine.txt"))
-    ngspice(deck("fine ramps", corner, root, "\n".join(control), SAVED), corner["dir"], f"{name}_fine")
+    # COARSE
+    predicted = {label: TARGET + tap(number, 1.0) - tap(code, 1.0) for label, number in numbers.items()}
+    narrow = {label: (number, predicted[label] - NARROW_WINDOW, predicted[label] + NARROW_WINDOW, NARROW_RATE)
+              for label, number in numbers.items()}
+    coarse, again = bracketing(corner, root, narrow, lambda label: (
+        numbers[label], tap(numbers[label], 1.0) - WIDE_WINDOW, tap(numbers[label], 1.0) + WIDE_WINDOW, WIDE_RATE),
+        f"{name}_coarse")
 
-    trips, waves = {}, {}
-    for label in numbers:
-        trips[label], waves[label] = read_ramp(corner, f"{label}_fine")
-        if trips[label].resolution > FINE_RATE * 1.05:
-            raise BenchError(f"{label} ramp resolved the trip to {trips[label].resolution:.5f} VDD only")
-    return code, trips, waves, clear_failures
+    # FINE
+    def fine(label, margin):
+        trip = coarse[label][0]
+        return (numbers[label], trip.level - trip.resolution / 2 - margin, trip.level + trip.resolution / 2 + margin,
+                FINE_RATE)
+
+    fines, fine_again = bracketing(corner, root, {label: fine(label, FINE_MARGIN) for label in numbers},
+                                   lambda label: fine(label, FINE_WIDE_MARGIN), f"{name}_fine")
+    trips = {label: trip for label, (trip, _) in fines.items()}
+    waves = {label: wave for label, (_, wave) in fines.items()}
+    for label, trip in trips.items():
+        if trip.resolution > FINE_RATE * 1.05:
+            raise BenchError(f"{label} ramp resolved the trip to {trip.resolution:.5f} VDD only")
+    return code, trips, waves, clear_failures, again + fine_again
 
 
 def search_code(corner, root, name="search"):
@@ -261,7 +307,8 @@ def search_code(corner, root, name="search"):
 
     The delay is None when no trial was kept (code 0).
     """
-    log = ngspice(deck("trim search", corner, root, search_control(), SEARCH_SAVED), corner["dir"], name)
+    log = ngspice(deck("trim search", corner, root, search_control(), SEARCH_SAVED, cone="search"),
+                  corner["dir"], name)
     code = searched(log)
     return code, (printed(log, "decide_s") if code else None)
 
