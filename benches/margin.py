@@ -8,18 +8,18 @@ sys.path.insert(0, str(ROOT / "python"))
 from bomret.detector_deck import trim_and_ramp        # noqa: E402
 from bomret.retention_deck import COLUMNS, ROWS, count_lines, pattern_bits, pattern_lines, stored   # noqa: E402
 from bomret.retention_deck import cell_node as macro_cell_node   # noqa: E402
-from bomret.retention import first_lost_level, flip_bracket, refined_levels   # noqa: E402
+from bomret.retention import bank_ends, bisection_levels, first_lost_level, flip_ends   # noqa: E402
 from bomret.run import BenchError, environment, ngspice, printed, run_bench   # noqa: E402
 from bomret.waveform import read_wrdata               # noqa: E402
 
 TOP = 0.01              # volts below vdd, the highest held level
-COARSE = 5              # held levels from the trip up to the top
-FINE = 5                # held levels inside the lowest coarse step that lost a cell
+HALVINGS = 6            # of the bracket from the trip to the top, to under 13 mV
 # At ff a 10 us hold read the flip 160 mV above a 1 ms hold, and 100 us came within 5 mV of it.
+# At fs VGND reaches the trip about 15.5 us after sleep, so each level is held longer than that.
 # BOMRET_HOLD_US overrides the hold for the long runs outside CI.
-HOLD_AT = {"ff": 100e-6}
+HOLD_AT = {"ff": 100e-6, "fs": 20e-6}
 HOLD = 10e-6
-CLIMB = 1e-6            # VGND brought from 0 to the next level
+CLIMB = 1e-6            # VGND brought from 0 to the level
 WAKE = 60e-9            # footer on, then read the cells
 SETTLE = 50e-9          # from the footer turning on to reading the cells
 TICK = 200e-12
@@ -35,71 +35,24 @@ def cell_node(row, column, side):
     return macro_cell_node(row, column, side, bank="xbank")
 
 
-def staircase(count, hold):
-    """Start, wake and read time of each held level, and the end of the run."""
-    times, now = [], 0.0
-    for _ in range(count):
-        wake = now + CLIMB + hold
-        times.append((now, wake, wake + SETTLE))
-        now = wake + WAKE + 10e-9
-    return times, now
-
-
 def pwl_points(points):
     return " ".join(f"{when * 1e9:.3f}n {value}" for when, value in points)
 
 
-def force_points(levels, times):
-    points = []
-    for level, (start, wake, _) in zip(levels, times):
-        points += [(start, 0), (start + CLIMB, level), (wake, level), (wake + 5e-9, 0)]
-    return points
+def held_deck(corner, trip, top, hold, inverse, rise):
+    """One pattern held at a level, woken and read, for each level of a bisection from the top down to the trip.
 
-
-def relay_points(times):
-    points = [(0.0, 1)]
-    for _, wake, _ in times:
-        points += [(wake, 1), (wake + 0.1e-9, 0), (wake + WAKE + 5e-9, 0), (wake + WAKE + 5.1e-9, 1)]
-    return points
-
-
-def footer_points(times):
-    points = [(0.0, 0)]
-    for _, wake, _ in times:
-        points += [(wake + 1e-9, 0), (wake + 1.1e-9, "{vrun}"), (wake + WAKE, "{vrun}"), (wake + WAKE + 0.1e-9, 0)]
-    return points
-
-
-def tick_points(times):
-    points = []
-    for _, wake, _ in times:
-        points += [(wake + 1e-9 + k * TICK, k % 2) for k in range(int(round(TICKED / TICK)))]
-    return points
-
-
-def first_lost(name, times, count):
-    """Control lines that set `name` to the lowest coarse level after whose wake a cell was lost."""
-    lines = [f"meas tran lost{k} find bad at={check * 1e9:.3f}n" for k, (_, _, check) in enumerate(times)]
-    lines.append(f"let first = {count}")
-    for k in reversed(range(count)):
-        lines += [f"if lost{k} gt 0.5", f"  let first = {k}", "end"]
-    lines.append(f'set {name} = "$&first"')
-    return lines
-
-
-def margin_deck(corner, trip, top, hold):
-    coarse = [trip + (top - trip) * (k + 1) / COARSE for k in range(COARSE)]
-    coarse_times, coarse_stop = staircase(COARSE, hold)
-    fine_times, fine_stop = staircase(FINE, hold)
+    The deck runs the bisection itself: each level's outcome picks the next. With
+    `rise` it first lets VGND go from the trip for one evaluation period.
+    """
+    wake = CLIMB + hold
+    check = wake + SETTLE
+    stop = wake + WAKE + 10e-9
     nodes = " ".join(cell_node(r, c, side) for r in range(ROWS) for c in range(COLUMNS) for side in ("q", "qb"))
-    fine_force = force_points([f"$lev{j}" for j in range(FINE)], fine_times)
     inputs = [pin for pin in BANK_INPUTS if pin != "footer_on"]
-    fine_alters = [
-        f"  alter @vforce[pwl] = [ {pwl_points(fine_force)} ]",
-        f"  alter @vrelay[pwl] = [ {pwl_points(relay_points(fine_times))} ]",
-        f"  alter @vfooter[pwl] = [ {pwl_points(footer_points(fine_times)).replace('{vrun}', str(corner['vdd']))} ]",
-        f"  alter @vtick[pwl] = [ {pwl_points(tick_points(fine_times))} ]",
-    ]
+    relay = [(0.0, 1), (wake, 1), (wake + 0.1e-9, 0)]
+    footer = [(0.0, 0), (wake + 1e-9, 0), (wake + 1.1e-9, corner["vdd"])]
+    ticks = [(wake + 1e-9 + k * TICK, k % 2) for k in range(int(round(TICKED / TICK)))]
 
     lines = [
         "retention margin of the bank: rise from the trip, and levels held and woken",
@@ -107,7 +60,7 @@ def margin_deck(corner, trip, top, hold):
         f".include {corner['netlist']}",
         f".include {ROOT}/spice/array.spice",
         f".include {ROOT}/spice/bank.spice",
-        f".param vrun={corner['vdd']} inverse=0",
+        f".param vrun={corner['vdd']} inverse={inverse}",
         "",
         "* SUPPLY",
         "Vdd vdd 0 {vrun}",
@@ -118,20 +71,20 @@ def margin_deck(corner, trip, top, hold):
     ]
     lines += [f"Xdrive_{pin} vss vss vss vdd vdd {pin} sky130_fd_sc_hd__buf_2" for pin in inputs]
     lines += [
-        f"Vfooter footer_in 0 PWL({pwl_points(footer_points(coarse_times))})",
+        f"Vfooter footer_in 0 PWL({pwl_points(footer)})",
         "Xdrive_footer_on footer_in vss vss vdd vdd footer_on sky130_fd_sc_hd__buf_2",
         "",
         "* VIRTUAL GROUND",
-        "* A relay joins the forcing source while the bank sleeps and opens for each wake.",
-        f"Vforce force 0 PWL({pwl_points(force_points(coarse, coarse_times))})",
-        f"Vrelay relay 0 PWL({pwl_points(relay_points(coarse_times))})",
+        "* A relay joins the forcing source while the bank sleeps and opens for the wake.",
+        f"Vforce force 0 PWL({pwl_points([(0.0, 0), (CLIMB, top), (wake, top), (wake + 5e-9, 0)])})",
+        f"Vrelay relay 0 PWL({pwl_points(relay)})",
         "Srelay force vgnd relay 0 fixture",
         ".model fixture sw vt=0.5 vh=0.1 ron=1 roff=1e12",
         "",
         "* WAKE TIME POINTS",
-        "* Each corner is a breakpoint, so the step stays at 200 ps for the first 5 ns of a wake.",
+        "* Each corner is a breakpoint, so the step stays at 200 ps for the first 5 ns of the wake.",
         "* With no limit, cells held 50 mV below their flip level were lost on the wake.",
-        f"Vtick tick 0 PWL({pwl_points(tick_points(coarse_times))})",
+        f"Vtick tick 0 PWL({pwl_points(ticks)})",
         "Rtick tick 0 1meg",
         "",
         "* BANK",
@@ -149,120 +102,129 @@ def margin_deck(corner, trip, top, hold):
         "set wr_singlescale",
         "set wr_vecnames",
         f"let swing = {corner['vdd'] / 2:.4f}",
-        "",
-        "* RISE OVER ONE PERIOD FROM THE TRIP",
-        f"alter @vforce[pwl] = [ 0 {trip:.5f} {2 * PERIOD * 1e9:.0f}n {trip:.5f} ]",
-        "alter @vrelay[pwl] = [ 0 1 2n 1 2.1n 0 ]",
-        f"tran 2n {PERIOD * 1e9 + 2:.0f}n",
-        "meas tran vgnd_start find v(vgnd) at=2n",
-        f"meas tran vgnd_end find v(vgnd) at={PERIOD * 1e9 + 2:.0f}n",
-        "let rise = vgnd_end - vgnd_start",
-        'echo "rise_v = $&rise"',
-        "",
-        "* COARSE LEVELS",
-        f"alter @vforce[pwl] = [ {pwl_points(force_points(coarse, coarse_times))} ]",
-        f"alter @vrelay[pwl] = [ {pwl_points(relay_points(coarse_times))} ]",
-        f"tran {HOLD_STEP} {coarse_stop * 1e9:.3f}n",
-        f"wrdata coarse0.txt v(vgnd) {nodes}",
     ]
-    lines += count_lines("bad", pattern_bits(0), "swing", "xbank") + first_lost("first0", coarse_times, COARSE)
-    lines += [
-        "alterparam inverse=1",
-        "reset",
-        f"tran {HOLD_STEP} {coarse_stop * 1e9:.3f}n",
-        f"wrdata coarse1.txt v(vgnd) {nodes}",
-    ]
-    lines += count_lines("bad", pattern_bits(1), "swing", "xbank") + first_lost("first1", coarse_times, COARSE)
+    if rise:
+        lines += [
+            "",
+            "* RISE OVER ONE PERIOD FROM THE TRIP",
+            f"alter @vforce[pwl] = [ 0 {trip:.5f} {2 * PERIOD * 1e9:.0f}n {trip:.5f} ]",
+            "alter @vrelay[pwl] = [ 0 1 2n 1 2.1n 0 ]",
+            f"tran 2n {PERIOD * 1e9 + 2:.0f}n",
+            "meas tran vgnd_start find v(vgnd) at=2n",
+            f"meas tran vgnd_end find v(vgnd) at={PERIOD * 1e9 + 2:.0f}n",
+            "let rise = vgnd_end - vgnd_start",
+            'echo "rise_v = $&rise"',
+            f"alter @vrelay[pwl] = [ {pwl_points(relay)} ]",
+        ]
+    # Each tran starts a new plot, so the bracket is kept in variables, not vectors.
     lines += [
         "",
-        "* FINE LEVELS",
-        "let first = $first0",
-        "if $first1 lt $first0",
-        "  let first = $first1",
-        "end",
-        'echo "first_coarse = $&first"',
-        f"if first lt {COARSE - 0.5}",
-        f"  let low = {trip:.5f} + {(top - trip) / COARSE:.6f} * first",
-        f"  let step = {(top - trip) / COARSE / (FINE + 1):.6f}",
+        "* BISECTION",
+        f'set low = "{trip:.6f}"',
+        f'set high = "{top:.6f}"',
+        f'set held = "{top:.6f}"',
+        "set searching = 1",
     ]
-    for j in range(FINE):
-        lines += [f"  let level = low + step * {j + 1}", f'  set lev{j} = "$&level"', f'  echo "fine_level{j} = $&level"']
-    lines += fine_alters + [
-        f"  tran {HOLD_STEP} {fine_stop * 1e9:.3f}n",
-        f"  wrdata fine1.txt v(vgnd) {nodes}",
-        "  alterparam inverse=0",
-        "  reset",
-    ]
-    lines += fine_alters + [
-        f"  tran {HOLD_STEP} {fine_stop * 1e9:.3f}n",
-        f"  wrdata fine0.txt v(vgnd) {nodes}",
-        '  echo "fine_run = 1"',
-        "else",
-        '  echo "fine_run = 0"',
-        "end",
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines), coarse, coarse_times, fine_times
+    for step in range(HALVINGS + 1):
+        lines += [
+            "if $searching gt 0.5",
+            f"  alter @vforce[pwl] = [ 0 0 {CLIMB * 1e9:.3f}n $held {wake * 1e9:.3f}n $held "
+            f"{(wake + 5e-9) * 1e9:.3f}n 0 ]",
+            f"  tran {HOLD_STEP} {stop * 1e9:.3f}n",
+            f"  wrdata step{step}.txt v(vgnd) {nodes}",
+        ]
+        lines += ["  " + line for line in count_lines("bad", pattern_bits(inverse), "swing", "xbank")]
+        lines += [
+            f"  meas tran lost{step} find bad at={check * 1e9:.3f}n",
+            f'  echo "level{step} = $held"',
+            f'  echo "lost{step} = $&lost{step}"',
+            f"  if lost{step} gt 0.5",
+            '    set high = "$held"',
+            "  else",
+            '    set low = "$held"',
+        ]
+        if step == 0:
+            lines += ["    set searching = 0"]
+        lines += ["  end", "  let next = ($low + $high) / 2", '  set held = "$&next"', "end"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), check
 
 
-def lost_in(path, inverse, levels, times, swing):
-    """Index of the lowest level of one record after whose wake a cell was lost, or None."""
+def searched_levels(log, folder, inverse, trip, top, check, swing):
+    """Levels that one pattern's deck held and whether a wake lost a cell at each, judged again from its records.
+
+    A deck whose levels or outcomes differ from the records, or from the bisection
+    that those outcomes imply, raises.
+    """
     names = [cell_node(r, c, side) for r in range(ROWS) for c in range(COLUMNS) for side in ("q", "qb")]
-    wave = read_wrdata(path, ["v(vgnd)"] + names)
-    cells = {f"{r}_{c}": (wave[cell_node(r, c, "q")], wave[cell_node(r, c, "qb")], stored(r, c, inverse))
-             for r in range(ROWS) for c in range(COLUMNS)}
-    index, _ = first_lost_level(levels, [check for _, _, check in times], wave["time"], cells, swing)
-    return index
+    levels, outcomes = [], []
+    for step in range(HALVINGS + 1):
+        try:
+            level = printed(log, f"level{step}")
+        except BenchError:
+            break
+        wave = read_wrdata(folder / f"step{step}.txt", ["v(vgnd)"] + names)
+        cells = {f"{r}_{c}": (wave[cell_node(r, c, "q")], wave[cell_node(r, c, "qb")], stored(r, c, inverse))
+                 for r in range(ROWS) for c in range(COLUMNS)}
+        index, _ = first_lost_level([level], [check], wave["time"], cells, swing)
+        lost = index is not None
+        if lost != (printed(log, f"lost{step}") > 0.5):
+            raise BenchError(f"pattern {inverse} step {step}: the deck and its record disagree on a lost cell")
+        levels.append(level)
+        outcomes.append(lost)
+    expected = bisection_levels(trip, top, outcomes[:-1])
+    if len(expected) != len(levels) or any(abs(a - b) > 1e-5 for a, b in zip(levels, expected)):
+        raise BenchError(f"pattern {inverse}: held levels {levels} differ from the bisection's {expected}")
+    if len(levels) != (HALVINGS + 1 if outcomes and outcomes[0] else 1):
+        raise BenchError(f"pattern {inverse}: the bisection stopped after {len(levels)} levels")
+    return levels, outcomes
 
 
 def main():
     corner = environment()
-    # the coarse ramp's 0.006 VDD is fine enough for a margin of 100 mV
-    code, trips, _, _ = trim_and_ramp(corner, ROOT, fine=False)
-    trip = trips["trimmed"].level * corner["vdd"]
-    top = corner["vdd"] - TOP
+    code, trips, _, _, _ = trim_and_ramp(corner, ROOT)
+    fine = trips["trimmed"]
+    vdd = corner["vdd"]
+    trip = fine.level * vdd
+    trip_high = (fine.level + fine.resolution / 2) * vdd
+    top = vdd - TOP
 
     if "BOMRET_HOLD_US" in os.environ:
         hold = float(os.environ["BOMRET_HOLD_US"]) * 1e-6
     else:
         hold = HOLD_AT.get(corner["process"], HOLD)
-    text, coarse, coarse_times, fine_times = margin_deck(corner, trip, top, hold)
-    log = ngspice(text, corner["dir"], "margin")
-    rise = max(printed(log, "rise_v"), 0.0)
-    swing = corner["vdd"] / 2
 
-    # The deck picks the fine levels; the records are judged again here.
-    folder = corner["dir"]
-    lost = [coarse[k] for k in (lost_in(folder / f"coarse{p}.txt", p, coarse, coarse_times, swing) for p in (0, 1))
-            if k is not None]
-    tested = list(coarse)
-    first = int(printed(log, "first_coarse"))
-    if first != (coarse.index(min(lost)) if lost else COARSE):
-        raise BenchError(f"the deck's lowest lost coarse level {first} differs from the records")
-    if printed(log, "fine_run"):
-        fine = [printed(log, f"fine_level{j}") for j in range(FINE)]
-        expected = refined_levels(trip, coarse, first, FINE)
-        if any(abs(a - b) > 1e-4 for a, b in zip(fine, expected)):
-            raise BenchError(f"fine levels {fine} differ from {expected}")
-        lost += [fine[k] for k in (lost_in(folder / f"fine{p}.txt", p, fine, fine_times, swing) for p in (0, 1))
-                 if k is not None]
-        tested += fine
+    # The checkerboard is searched from the top. The inverse starts at the checkerboard's highest
+    # restored level, since the bank's flip level can only lie lower through the inverse.
+    brackets, rise, start = [], None, top
+    for inverse in (0, 1):
+        if start <= trip:
+            break
+        text, check = held_deck(corner, trip, start, hold, inverse, rise=inverse == 0)
+        folder = corner["dir"] / f"pattern{inverse}"
+        folder.mkdir(exist_ok=True)
+        log = ngspice(text, folder, "margin")
+        if inverse == 0:
+            rise = max(printed(log, "rise_v"), 0.0)
+        levels, outcomes = searched_levels(log, folder, inverse, trip, start, check, vdd / 2)
+        lost = [level for level, bad in zip(levels, outcomes) if bad]
+        brackets.append(flip_ends(levels, min(lost), trip) if lost else (start, None))
+        start = brackets[-1][0]
 
-    flip, resolution = flip_bracket(tested, min(lost) if lost else None, trip)
-    if flip is None:
+    flip_low, flip_high = bank_ends(brackets, top)
+    if flip_high is None:
         # no wake failed up to the top level, so that is a lower bound
-        flip, resolution = top, 0.0
         print("flip_found = 0")
-
+    else:
+        print("flip_found = 1")
+        print(f"flip_high_mv = {1000 * flip_high:.1f}")
     print(f"hold_us = {1e6 * hold:g}")
     print(f"trim_code = {code}")
     print(f"trip_mv = {1000 * trip:.1f}")
-    print(f"flip_mv = {1000 * flip:.1f}")
-    print(f"flip_resolution_mv = {1000 * resolution:.1f}")
+    print(f"trip_high_mv = {1000 * trip_high:.1f}")
+    print(f"flip_low_mv = {1000 * flip_low:.1f}")
     print(f"rise_mv = {1000 * rise:.2f}")
-    print(f"margin_mv = {1000 * (flip - trip - rise):.1f}")
+    print(f"margin_mv = {1000 * (flip_low - trip_high - rise):.1f}")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
 import pytest
 
-from bomret.retention import first_lost_level, flip_bracket, refined_levels
+from bomret.retention import bank_ends, bisection_levels, first_lost_level, flip_ends
 from bomret.waveform import WaveformError
 
 # HELD AND WOKEN
@@ -72,36 +72,52 @@ def test_short_record_fails():
 
 
 # FLIP LEVEL FROM THE TESTED LEVELS
-def test_fine_levels_split_the_lost_coarse_step():
-    assert refined_levels(0.8, [1.0, 1.2, 1.4], 1, 3) == pytest.approx([1.05, 1.10, 1.15])
+def test_bisection_tries_the_top_then_halves():
+    assert bisection_levels(0.8, 1.6, []) == [1.6]
+    assert bisection_levels(0.8, 1.6, [True]) == pytest.approx([1.6, 1.2])
+    assert bisection_levels(0.8, 1.6, [True, False]) == pytest.approx([1.6, 1.2, 1.4])
+    assert bisection_levels(0.8, 1.6, [True, True]) == pytest.approx([1.6, 1.2, 1.0])
 
 
-def test_fine_levels_below_the_first_coarse_level_start_at_the_floor():
-    assert refined_levels(0.8, [1.0, 1.2], 0, 1) == pytest.approx([0.9])
+def test_bisection_stops_when_the_top_restores():
+    assert bisection_levels(0.8, 1.6, [False]) == [1.6]
+    assert bisection_levels(0.8, 1.6, [False, True]) == [1.6]
 
 
-def test_fine_levels_of_a_missing_coarse_level_fail():
+def test_bisection_with_its_floor_above_the_top_fails():
     with pytest.raises(WaveformError):
-        refined_levels(0.8, [1.0, 1.2], 2, 3)
+        bisection_levels(1.6, 0.8, [])
 
 
-@pytest.mark.parametrize("tested", [[1.0, 1.2, 1.05, 1.1], [1.1, 1.05, 1.2, 1.0]])
-def test_flip_lies_midway_below_the_lowest_lost_level(tested):
-    flip, resolution = flip_bracket(tested, 1.1, 0.8)
-    assert flip == pytest.approx(1.075)
-    assert resolution == pytest.approx(0.025)
+@pytest.mark.parametrize("tested", [[1.6, 1.2, 1.4, 1.3], [1.3, 1.4, 1.2, 1.6]])
+def test_flip_ends_bracket_the_lowest_lost_level_in_either_order(tested):
+    assert flip_ends(tested, 1.3, 0.8) == pytest.approx((1.2, 1.3))
 
 
 def test_flip_below_every_tested_level_uses_the_floor():
-    flip, resolution = flip_bracket([0.9, 1.0], 0.9, 0.8)
-    assert flip == pytest.approx(0.85)
-    assert resolution == pytest.approx(0.05)
+    assert flip_ends([0.9, 1.0], 0.9, 0.8) == pytest.approx((0.8, 0.9))
 
 
 def test_nothing_lost_gives_no_flip():
-    assert flip_bracket([0.9, 1.0], None, 0.8) == (None, None)
+    assert flip_ends([0.9, 1.0], None, 0.8) == (None, None)
 
 
 def test_lost_level_that_was_not_tested_fails():
     with pytest.raises(WaveformError):
-        flip_bracket([0.9, 1.0], 0.95, 0.8)
+        flip_ends([0.9, 1.0], 0.95, 0.8)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_bank_ends_take_the_lower_pattern_in_either_order(order):
+    brackets = [(1.2, 1.3), (1.25, 1.35)]
+    assert bank_ends(brackets[order:] + brackets[:order], 1.6) == pytest.approx((1.2, 1.3))
+
+
+def test_a_pattern_that_restored_every_level_keeps_the_other_bracket():
+    assert bank_ends([(1.6, None), (1.2, 1.3)], 1.6) == pytest.approx((1.2, 1.3))
+    assert bank_ends([(1.6, None), (1.6, None)], 1.6) == (1.6, None)
+
+
+def test_no_pattern_fails():
+    with pytest.raises(WaveformError):
+        bank_ends([], 1.6)

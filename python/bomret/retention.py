@@ -33,19 +33,31 @@ def first_lost_level(levels, checks, time, cells, swing):
     return None, None
 
 
-def refined_levels(floor, coarse, first, count):
-    """`count` levels spaced evenly inside the coarse step below coarse[first]."""
-    if not 0 <= first < len(coarse):
-        raise WaveformError(f"no coarse level {first}")
-    low = coarse[first - 1] if first else floor
-    step = (coarse[first] - low) / (count + 1)
-    return [low + step * (k + 1) for k in range(count)]
+def bisection_levels(floor, top, outcomes):
+    """Held levels of a flip search that tries `top` first and then halves the bracket.
+
+    `outcomes` holds, for each level tried so far, True where a cell was lost
+    after its wake. The search stops at once when nothing is lost at `top`.
+    Returns the levels tried, one more than `outcomes` while the search goes on.
+    """
+    if not floor < top:
+        raise WaveformError(f"floor {floor:g} does not lie below top {top:g}")
+    levels, low, high = [top], floor, top
+    for index, lost in enumerate(outcomes):
+        if index == 0 and not lost:
+            return levels
+        if lost:
+            high = levels[-1]
+        else:
+            low = levels[-1]
+        levels.append((low + high) / 2)
+    return levels
 
 
-def flip_bracket(tested, lowest_lost, floor):
-    """Flip level midway between the lowest lost level and the highest level below it
-    that every wake restored (or `floor` where none was tested), and half that gap.
-    Returns (None, None) when no level was lost."""
+def flip_ends(tested, lowest_lost, floor):
+    """Ends of the bracket around the flip level: the highest level below the lowest lost one that every
+    wake restored (or `floor` where none was tested), and the lowest lost level. (None, None) when no
+    level was lost."""
     if lowest_lost is None:
         return None, None
     if lowest_lost not in tested:
@@ -54,4 +66,19 @@ def flip_bracket(tested, lowest_lost, floor):
     low = max(below) if below else floor
     if low >= lowest_lost:
         raise WaveformError("lost level lies at or below the floor")
-    return (low + lowest_lost) / 2, (lowest_lost - low) / 2
+    return low, lowest_lost
+
+
+def bank_ends(brackets, top):
+    """Flip bracket of the bank from one (low, high) per pattern, high None where no wake lost a cell.
+
+    The bank flips at the lowest of the patterns' flip levels, so the high end is the
+    lowest high end, and the low end the lowest low end, the only level every pattern
+    is known to restore. Returns (top, None) when no pattern lost a cell.
+    """
+    if not brackets:
+        raise WaveformError("no pattern to judge")
+    lost = [high for _, high in brackets if high is not None]
+    if not lost:
+        return top, None
+    return min(low for low, _ in brackets), min(lost)
