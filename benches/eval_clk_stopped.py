@@ -1,13 +1,13 @@
 import os
 import pathlib
-import resource
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
 from bomret import whole_deck as plan                 # noqa: E402
-from bomret.run import environment, includes, ngspice, run_bench   # noqa: E402
+from bomret.detector_deck import search_code          # noqa: E402
+from bomret.run import environment, includes, ngspice_together, run_bench   # noqa: E402
 from bomret.waveform import read_wrdata               # noqa: E402
 
 BLOCKS = ["build/logic/bomret_logic.spice", "spice/array.spice", "spice/bank.spice"]
@@ -24,15 +24,14 @@ def main():
     corner = environment()
     blocks = includes(corner, ROOT, BLOCKS)
 
+    code, _ = search_code(corner, ROOT)
+    plans = {name: plan.stopped_schedule(code, level, GATED) for name, level in RUNS.items()}
+    ngspice_together([(plan.stopped_deck(schedule, moments, blocks, TOP.read_text(), f"stopped_{name}.txt"),
+                       f"stopped_{name}") for name, (schedule, moments) in plans.items()], corner["dir"], whole=True)
     runs = {}
-    for name, level in RUNS.items():
-        schedule, moments = plan.stopped_schedule(level, GATED)
-        deck = plan.stopped_deck(schedule, moments, blocks, TOP.read_text(), f"stopped_{name}.txt")
-        ngspice(deck, corner["dir"], f"stopped_{name}")
+    for name, (schedule, moments) in plans.items():
         wave = read_wrdata(corner["dir"] / f"stopped_{name}.txt", plan.STOPPED_WAVE)
         runs[name] = plan.stopped_figures(wave, corner["vdd"], moments, schedule.reads)
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"eval_clk_stopped: ngspice used {used.ru_utime + used.ru_stime:.0f} s of CPU", file=sys.stderr)
 
     for name, result in runs.items():
         for figure in ORDER:
@@ -40,6 +39,7 @@ def main():
                 print(f"{figure}_{name} = {result[figure]:.6g}")
     print(f"lost_while_valid = {plan.worst_lost(runs)}")
     print(f"gated_us = {1e6 * GATED:g}")
+    print(f"trim_code = {code}")
 
 
 if __name__ == "__main__":

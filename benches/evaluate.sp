@@ -29,8 +29,21 @@ Xdrive_rst_n rst_n_in vss vss vdd vdd rst_n sky130_fd_sc_hd__buf_2
 Xdrive_sleep sleep_in vss vss vdd vdd sleep sky130_fd_sc_hd__buf_2
 Xdrive_eval eval_in vss vss vdd vdd eval_clk sky130_fd_sc_hd__buf_2
 
-* trim code 15 and every access input parked low
-Xtie_high vss vss vss vdd vdd tie_high sky130_fd_sc_hd__inv_1
+* TRIM
+* The code that the die's own search returns; benches/evaluate.py sets it from that search.
+.param trim_code=16
+Vtrim0 trim0_in 0 {vdd*(trim_code - 2*floor(trim_code/2))}
+Vtrim1 trim1_in 0 {vdd*(floor(trim_code/2) - 2*floor(trim_code/4))}
+Vtrim2 trim2_in 0 {vdd*(floor(trim_code/4) - 2*floor(trim_code/8))}
+Vtrim3 trim3_in 0 {vdd*(floor(trim_code/8) - 2*floor(trim_code/16))}
+Vtrim4 trim4_in 0 {vdd*floor(trim_code/16)}
+Xdrive_trim0 trim0_in vss vss vdd vdd trim0 sky130_fd_sc_hd__buf_1
+Xdrive_trim1 trim1_in vss vss vdd vdd trim1 sky130_fd_sc_hd__buf_1
+Xdrive_trim2 trim2_in vss vss vdd vdd trim2 sky130_fd_sc_hd__buf_1
+Xdrive_trim3 trim3_in vss vss vdd vdd trim3 sky130_fd_sc_hd__buf_1
+Xdrive_trim4 trim4_in vss vss vdd vdd trim4 sky130_fd_sc_hd__buf_1
+
+* every access input parked low
 Xtie_low vss vss vss vdd vdd tie_low sky130_fd_sc_hd__buf_1
 
 * VIRTUAL GROUND
@@ -40,7 +53,7 @@ Rsense sense_in sense 1k
 
 * LOGIC AND DETECTOR
 Xlogic clk rst_n tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low
-+ tie_low tie_low sleep tie_low eval_clk tie_low tie_high tie_high tie_high tie_high tie_low above
++ tie_low tie_low sleep tie_low eval_clk tie_low trim0 trim1 trim2 trim3 trim4 above
 + tie_low tie_low tie_low tie_low row0 row1 row2 row3 col0 col1 col2 col3 din0 din1 din2 din3
 + pre_n wl_en we_en sa_en footer_on power fire arm shift select0 select1 select2 select3 select4 valid
 + code0 code1 code2 code3 code4 done vdd_logic vss bomret_logic
@@ -51,7 +64,7 @@ Xload above vss vss vdd vdd above_n sky130_fd_sc_hd__inv_1
 .save v(above) v(arm) v(vdd) i(Vdetector) i(Vlogic)
 .control
 set num_threads=1
-tran 2n 61u
+tran 2n 61u 0 20n
 
 * MEAN CURRENT OVER FOUR EVALUATIONS
 meas tran detector_avg avg i(Vdetector) from=52u to=56u

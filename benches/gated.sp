@@ -35,7 +35,8 @@ xdone3 done3 0 0 vddl vddl done_load3 sky130_fd_sc_hd__inv_1
 .ic v(vgnd)={vgnd_start}
 .include benches/bank_state_ic.spice
 
-.options klu
+* The kit's default gmin of 1e-12 S on every junction adds nanoamperes to the bank's currents.
+.options klu gmin=1e-15
 .save i(vbank) v(vgnd)
 .include benches/bank_state_save.spice
 

@@ -1,11 +1,11 @@
 import pathlib
-import resource
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
 from bomret import power_deck as plan                 # noqa: E402
+from bomret.detector_deck import search_code          # noqa: E402
 from bomret.run import environment, includes, ngspice, run_bench   # noqa: E402
 from bomret.waveform import read_wrdata               # noqa: E402
 
@@ -19,10 +19,10 @@ ORDER = ["ungated_na", "energy_pj", "evaluations_averaged", "detector_standby_na
 def main():
     corner = environment()
     blocks = includes(corner, ROOT, BLOCKS)
-    steps, sleep_at, stop = plan.schedule(plan.GATED_AT.get(corner["process"], plan.GATED))
-    ngspice(plan.deck(steps, stop, blocks, TOP.read_text(), "power.txt"), corner["dir"], "power")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"power: ngspice used {used.ru_utime + used.ru_stime:.0f} s of CPU", file=sys.stderr)
+    code, _ = search_code(corner, ROOT)
+    steps, sleep_at, stop = plan.schedule(code, plan.GATED_AT.get(corner["process"], plan.GATED))
+    ngspice(plan.deck(steps, stop, blocks, TOP.read_text(), "power.txt"), corner["dir"], "power", whole=True)
+    print(f"trim_code = {code}")
 
     wave = read_wrdata(corner["dir"] / "power.txt", plan.WAVE)
     result = plan.figures(wave, corner["vdd"], sleep_at, stop)

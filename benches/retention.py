@@ -6,19 +6,30 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
 from bomret import retention_deck as plan             # noqa: E402
-from bomret.run import environment, includes, ngspice, printed, run_bench   # noqa: E402
+from bomret.detector_deck import search_code          # noqa: E402
+from bomret.run import environment, includes, ngspice_together, printed, run_bench   # noqa: E402
 
 BLOCKS = ["build/logic/bomret_logic.spice", "spice/array.spice", "spice/bank.spice",
           "spice/bomret.spice"]
+PATTERNS = {"checkerboard": 0, "inverse": 1}
 
 
 def main():
     corner = environment()
+    code, _ = search_code(corner, ROOT)
     blocks = includes(corner, ROOT, BLOCKS)
-    log = ngspice(plan.full_deck(plan.full([plan.GATED, plan.GATED]), blocks), corner["dir"], "retention")
-    for name in ("bit_errors", "sense_wake_mv", "valid_fell", "gated_us"):
-        print(f"{name} = {printed(log, name):g}")
-    trips = [float(value) for value in re.findall(r"^trip_us = (\S+)$", log, re.MULTILINE)]
+
+    # The checkerboard and its inverse are separate circuits from reset on, so they run side by side.
+    decks = [(plan.full_deck(plan.full([(inverse, plan.GATED)], code), blocks), name)
+             for name, inverse in PATTERNS.items()]
+    logs = ngspice_together(decks, corner["dir"], whole=True)
+
+    print(f"trim_code = {code}")
+    print(f"bit_errors = {sum(printed(log, 'bit_errors') for log in logs):g}")
+    print(f"sense_wake_mv = {max(printed(log, 'sense_wake_mv') for log in logs):g}")
+    print(f"valid_fell = {sum(printed(log, 'valid_fell') for log in logs):g}")
+    print(f"gated_us = {min(printed(log, 'gated_us') for log in logs):g}")
+    trips = [float(value) for log in logs for value in re.findall(r"^trip_us = (\S+)$", log, re.MULTILINE)]
     if trips:
         print(f"trip_us = {min(trips):.2f}")
 

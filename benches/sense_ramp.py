@@ -1,11 +1,11 @@
 import pathlib
-import resource
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
 from bomret import whole_deck as plan                 # noqa: E402
+from bomret.detector_deck import search_code          # noqa: E402
 from bomret.run import environment, includes, ngspice, run_bench   # noqa: E402
 from bomret.waveform import read_wrdata               # noqa: E402
 
@@ -17,10 +17,10 @@ ORDER = ["valid_before", "valid_after", "valid_fell_vdd", "sense_wake_mv", "bit_
 def main():
     corner = environment()
     blocks = includes(corner, ROOT, BLOCKS)
-    schedule, moments = plan.ramp_schedule()
-    ngspice(plan.ramp_deck(schedule, moments, blocks, "sense_ramp.txt"), corner["dir"], "sense_ramp")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"sense_ramp: ngspice used {used.ru_utime + used.ru_stime:.0f} s of CPU", file=sys.stderr)
+    code, _ = search_code(corner, ROOT)
+    schedule, moments = plan.ramp_schedule(code)
+    ngspice(plan.ramp_deck(schedule, moments, blocks, "sense_ramp.txt"), corner["dir"], "sense_ramp", whole=True)
+    print(f"trim_code = {code}")
 
     wave = read_wrdata(corner["dir"] / "sense_ramp.txt", plan.RAMP_WAVE)
     result = plan.ramp_figures(wave, corner["vdd"], moments, schedule.reads)

@@ -177,7 +177,7 @@ def test_each_block_gets_its_own_supply():
 
 
 def test_sleep_follows_an_eval_clk_edge_and_clk_stays_parked():
-    steps, sleep_at, stop = plan.schedule()
+    steps, sleep_at, stop = plan.schedule(16)
     eval_rises = [when for when, value in steps.levels["eval_clk"] if value]
     assert min(sleep_at - when for when in eval_rises if when < sleep_at) == pytest.approx(plan.SLEEP_AFTER_EVAL)
     clk_rises = [when for when, value in steps.levels["clk"] if value]

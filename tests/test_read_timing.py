@@ -84,7 +84,7 @@ def test_pattern_lines_hold_one_cell_each():
 
 
 def test_column_changes_after_every_read():
-    reads = plan.schedule().reads
+    reads = plan.schedule(16).reads
     assert 8 <= len(plan.OPERATIONS) <= 16
     assert all(read.next_column != read.column for read in reads)
     columns = [column for _, _, column, _ in plan.OPERATIONS] + [plan.AFTER]
@@ -94,7 +94,7 @@ def test_column_changes_after_every_read():
 
 
 def test_every_amplifier_reads_both_values_at_the_worst_row():
-    reads = plan.schedule().reads
+    reads = plan.schedule(16).reads
     for amp in range(plan.AMPS):
         worst = {(read.expected >> amp) & 1 for read in reads if read.row == plan.WORST_ROW}
         every = {(read.expected >> amp) & 1 for read in reads}
@@ -102,7 +102,7 @@ def test_every_amplifier_reads_both_values_at_the_worst_row():
 
 
 def test_a_read_follows_a_write_to_its_column_with_the_other_word_and_with_the_same():
-    reads = plan.schedule().reads
+    reads = plan.schedule(16).reads
     writes = {number: (column, data) for number, (kind, _, column, data) in enumerate(plan.OPERATIONS)
               if kind == "write"}
     after = []
@@ -117,13 +117,13 @@ def test_a_read_follows_a_write_to_its_column_with_the_other_word_and_with_the_s
 
 
 def test_written_word_is_expected_back():
-    reads = plan.schedule().reads
+    reads = plan.schedule(16).reads
     back = [read for read in reads if read.row == 12 and read.column == 1]
     assert back and all(read.expected == 0b0101 for read in back)
 
 
 def test_reads_are_one_period_apart_with_writes_between():
-    burst = plan.schedule()
+    burst = plan.schedule(16)
     edges = [read.edge for read in burst.reads]
     gaps = [round((later - earlier) / PERIOD) for earlier, later in zip(edges, edges[1:])]
     assert gaps == [1, 1, 2, 1, 2, 1, 1, 1, 1]
@@ -135,7 +135,7 @@ def test_reads_are_one_period_apart_with_writes_between():
 
 
 def test_contents_hold_the_writes():
-    burst = plan.schedule()
+    burst = plan.schedule(16)
     for kind, row, column, data in plan.OPERATIONS:
         if kind == "write":
             assert plan.word(burst.contents, row, column) == data
@@ -146,12 +146,12 @@ def test_contents_hold_the_writes():
 
 
 def test_no_access_is_started_by_a_sleep_edge():
-    burst = plan.schedule()
+    burst = plan.schedule(16)
     assert [value for _, value in burst.steps.levels["sleep"]] == [0]
 
 
 def test_deck_saves_the_wave_and_bounds_the_step():
-    burst = plan.schedule()
+    burst = plan.schedule(16)
     text = plan.deck(burst.steps, burst.contents, ["header.spice", "cells.spice"], "wave.txt")
     assert ".save " + " ".join(plan.WAVE) in text
     assert f" 0 {plan.MAX_STEP * 1e12:.0f}p uic" in text

@@ -26,7 +26,7 @@ def level_at(schedule, pin, when):
 # SCHEDULES
 
 def test_ramp_schedule_reads_every_word_from_the_edge_after_the_wake():
-    schedule, moments = plan.ramp_schedule()
+    schedule, moments = plan.ramp_schedule(16)
     clock = edges(schedule, "clk", 1)
     wake = clock.index(moments["wake"])
     assert clock[wake + 1] == pytest.approx(moments["first_read"])
@@ -36,7 +36,7 @@ def test_ramp_schedule_reads_every_word_from_the_edge_after_the_wake():
 
 
 def test_ramp_schedule_presents_a_read_at_the_wake_edge():
-    schedule, moments = plan.ramp_schedule()
+    schedule, moments = plan.ramp_schedule(16)
     wake = moments["wake"]
     assert level_at(schedule, "sleep", wake - base.PERIOD / 4) == 0
     assert level_at(schedule, "sleep", moments["ramp_end"]) == 1
@@ -46,19 +46,19 @@ def test_ramp_schedule_presents_a_read_at_the_wake_edge():
 
 
 def test_tester_ramps_after_sleep_and_lets_go_before_the_wake():
-    schedule, moments = plan.ramp_schedule()
+    schedule, moments = plan.ramp_schedule(16)
     rises = [when for when in edges(schedule, "eval_clk", 1) if when > moments["sample"]]
     first_decision = rises[1] + base.EVAL_PERIOD / 2
     assert moments["sample"] < moments["relay_close"] < moments["lead_start"]
     assert moments["ramp_start"] < first_decision
-    assert moments["ramp_end"] - moments["ramp_start"] == pytest.approx(12e-6)
+    assert moments["ramp_end"] - moments["ramp_start"] == pytest.approx(8e-6)
     assert moments["ramp_end"] < moments["relay_open"] < moments["wake"] - base.PERIOD
     assert not [when for when in edges(schedule, "clk", 1) if moments["sample"] < when < moments["wake"]]
 
 
 @pytest.mark.parametrize("level", [0, 1])
 def test_eval_clk_stops_at_the_asked_level(level):
-    schedule, moments = plan.stopped_schedule(level)
+    schedule, moments = plan.stopped_schedule(16, level)
     last_change, last_level = schedule.levels["eval_clk"][-1]
     assert last_level == level
     assert last_change == pytest.approx(moments["stop"])
@@ -70,7 +70,7 @@ def test_eval_clk_stops_at_the_asked_level(level):
 
 def test_eval_clk_stop_level_must_be_a_bit():
     with pytest.raises(ValueError):
-        plan.stopped_schedule(2)
+        plan.stopped_schedule(16, 2)
 
 
 def test_wake_ticks_every_200_ps_from_the_wake_edge():
@@ -187,7 +187,7 @@ def ramp_wave(schedule, moments, trip=0.50, wrong=(), early_row=None):
 
 
 def test_ramp_figures_of_a_good_run():
-    schedule, moments = plan.ramp_schedule()
+    schedule, moments = plan.ramp_schedule(16)
     result = plan.ramp_figures(ramp_wave(schedule, moments), VDD, moments, schedule.reads)
     assert result["valid_before"] == 1
     assert result["valid_after"] == 0
@@ -198,15 +198,15 @@ def test_ramp_figures_of_a_good_run():
 
 
 def test_ramp_figures_of_an_early_trip():
-    schedule, moments = plan.ramp_schedule()
-    result = plan.ramp_figures(ramp_wave(schedule, moments, trip=0.455), VDD, moments, schedule.reads)
+    schedule, moments = plan.ramp_schedule(16)
+    result = plan.ramp_figures(ramp_wave(schedule, moments, trip=0.462), VDD, moments, schedule.reads)
     assert result["valid_before"] == 0
     assert result["valid_after"] == 0
-    assert result["valid_fell_vdd"] == pytest.approx(0.46, abs=1e-4)
+    assert result["valid_fell_vdd"] == pytest.approx(0.467, abs=1e-4)
 
 
 def test_ramp_figures_of_a_missed_trip():
-    schedule, moments = plan.ramp_schedule()
+    schedule, moments = plan.ramp_schedule(16)
     result = plan.ramp_figures(ramp_wave(schedule, moments, trip=None), VDD, moments, schedule.reads)
     assert result["valid_before"] == 1
     assert result["valid_after"] == 1
@@ -214,7 +214,7 @@ def test_ramp_figures_of_a_missed_trip():
 
 
 def test_ramp_figures_count_lost_bits_and_an_opened_wordline():
-    schedule, moments = plan.ramp_schedule()
+    schedule, moments = plan.ramp_schedule(16)
     wave = ramp_wave(schedule, moments, wrong={(0, 0), (63, 3)}, early_row=15)
     result = plan.ramp_figures(wave, VDD, moments, schedule.reads)
     assert result["bit_errors"] == 2
@@ -222,7 +222,7 @@ def test_ramp_figures_count_lost_bits_and_an_opened_wordline():
 
 
 def test_ramp_that_never_reaches_the_upper_level_fails():
-    schedule, moments = plan.ramp_schedule()
+    schedule, moments = plan.ramp_schedule(16)
     wave = ramp_wave(schedule, moments)
     wave["v(sense)"] = [min(level, 0.52 * VDD) for level in wave["v(sense)"]]
     with pytest.raises(WaveformError):
@@ -230,7 +230,7 @@ def test_ramp_that_never_reaches_the_upper_level_fails():
 
 
 def test_ramp_record_that_ends_before_the_reads_fails():
-    schedule, moments = plan.ramp_schedule()
+    schedule, moments = plan.ramp_schedule(16)
     wave = ramp_wave(schedule, moments)
     keep = sum(1 for when in wave["time"] if when < schedule.reads[-1][0] - 1e-9)
     short = {name: column[:keep] for name, column in wave.items()}
@@ -239,7 +239,7 @@ def test_ramp_record_that_ends_before_the_reads_fails():
 
 
 def test_ramp_without_reads_fails():
-    schedule, moments = plan.ramp_schedule()
+    schedule, moments = plan.ramp_schedule(16)
     with pytest.raises(WaveformError):
         plan.ramp_figures(ramp_wave(schedule, moments), VDD, moments, [])
 
@@ -266,7 +266,7 @@ def stopped_wave(schedule, moments, valid_falls=None, wrong=(), collapse=None, s
 
 
 def test_stopped_run_that_keeps_valid_counts_its_lost_bits():
-    schedule, moments = plan.stopped_schedule(0)
+    schedule, moments = plan.stopped_schedule(16, 0)
     wave = stopped_wave(schedule, moments, wrong={(3, 0), (10, 2), (40, 1)})
     result = plan.stopped_figures(wave, VDD, moments, schedule.reads)
     assert result["valid_end"] == 1
@@ -281,7 +281,7 @@ def test_stopped_run_that_keeps_valid_counts_its_lost_bits():
 
 
 def test_collapsed_cells_count_as_lost_though_they_read_right():
-    schedule, moments = plan.stopped_schedule(1)
+    schedule, moments = plan.stopped_schedule(16, 1)
     wave = stopped_wave(schedule, moments, collapse=moments["sample"] + 15e-6, wrong={(3, 0)})
     result = plan.stopped_figures(wave, VDD, moments, schedule.reads)
     assert result["bit_errors"] == 1
@@ -290,7 +290,7 @@ def test_collapsed_cells_count_as_lost_though_they_read_right():
 
 
 def test_bits_lost_after_valid_fell_are_not_counted_as_lost_while_valid():
-    schedule, moments = plan.stopped_schedule(1)
+    schedule, moments = plan.stopped_schedule(16, 1)
     fall = moments["sample"] + 5e-6
     wave = stopped_wave(schedule, moments, valid_falls=fall, collapse=fall + 5e-6, wrong={(3, 0)})
     result = plan.stopped_figures(wave, VDD, moments, schedule.reads)
@@ -303,7 +303,7 @@ def test_bits_lost_after_valid_fell_are_not_counted_as_lost_while_valid():
 
 
 def test_cells_collapsed_before_valid_fell_are_lost_while_valid():
-    schedule, moments = plan.stopped_schedule(0)
+    schedule, moments = plan.stopped_schedule(16, 0)
     collapse = moments["sample"] + 5e-6
     wave = stopped_wave(schedule, moments, valid_falls=collapse + 2e-6, collapse=collapse)
     result = plan.stopped_figures(wave, VDD, moments, schedule.reads)
@@ -312,7 +312,7 @@ def test_cells_collapsed_before_valid_fell_are_lost_while_valid():
 
 
 def test_stopped_run_without_the_detector_current_fails():
-    schedule, moments = plan.stopped_schedule(1)
+    schedule, moments = plan.stopped_schedule(16, 1)
     wave = stopped_wave(schedule, moments)
     del wave["i(vdetector)"]
     with pytest.raises(WaveformError):
@@ -320,7 +320,7 @@ def test_stopped_run_without_the_detector_current_fails():
 
 
 def test_stopped_run_without_valid_set_fails():
-    schedule, moments = plan.stopped_schedule(1)
+    schedule, moments = plan.stopped_schedule(16, 1)
     wave = stopped_wave(schedule, moments, valid_falls=0.0)
     with pytest.raises(WaveformError):
         plan.stopped_figures(wave, VDD, moments, schedule.reads)

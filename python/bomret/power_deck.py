@@ -27,12 +27,12 @@ WAVE = ["i(vbank)", "i(vdetector)", "i(vlogic)", "v(clk)", "v(eval_clk)", "v(val
 
 # SCHEDULE
 
-def schedule(gated=GATED):
+def schedule(code, gated=GATED):
     """Reset, validate, awake with clk parked, then asleep from a clk edge just after an eval_clk edge.
 
     Returns the schedule, the source time of the sleep-sampling clk edge and the end of the run.
     """
-    steps = plan.Schedule()
+    steps = plan.Schedule(code)
     steps.reset()
     steps.cycle(rst_n=1, validate=1)
     steps.cycle(rst_n=1)
@@ -139,7 +139,8 @@ def deck(steps, stop, includes, top_text, wave_file):
         "",
         "* Gear integration: the trapezoidal rule rang from sample to sample on every current",
         "* (2.5 uA on the idle detector's supply at ff), which corrupts averages over short windows.",
-        ".options klu method=gear",
+        "* gmin is 1e-15 S, since the kit's 1e-12 S on every junction added 2.7 nA to the awake bank at tt.",
+        ".options klu method=gear gmin=1e-15",
         f".save {measured}",
         f".save {latches}",
         f".save {cells}",

@@ -121,7 +121,7 @@ class Burst:
         self.first_access = first_access    # source time of the first access edge
 
 
-def schedule(operations=OPERATIONS, after=AFTER):
+def schedule(code, operations=OPERATIONS, after=AFTER):
     """Reset, then one access a cycle as `operations` lists, then an idle cycle at column `after`.
 
     The reset is one clk edge with rst_n low, which is enough since rst_n is
@@ -129,7 +129,7 @@ def schedule(operations=OPERATIONS, after=AFTER):
     low, so no access meets the edge that samples sleep low. Returns a Burst.
     """
     contents = [[stored(row, column) for column in range(plan.COLUMNS)] for row in range(plan.ROWS)]
-    steps = plan.Schedule()
+    steps = plan.Schedule(code)
     steps.cycle()
     steps.set("rst_n", 1, steps.time + plan.PERIOD / 4)
     reads = []

@@ -5,7 +5,6 @@ EDGE = 100e-12
 GATED = 20e-6
 EVAL_PERIOD = 1e-6
 EVAL_LEAD = 5e-9        # eval_clk rises this long before the edge that samples sleep
-TRIM_CODE = 15          # where the search lands with no offset
 READ_BEFORE_EDGE = 0.5e-9
 MAX_STEP = 10e-9          # through gating too, see the retention entry of the design notes
 
@@ -25,13 +24,16 @@ def checkerboard(word, inverse):
 
 
 class Schedule:
-    def __init__(self):
+    def __init__(self, code):
+        """Pins from time zero, with `code` held on trim, the code that the die's own search returned."""
+        if not 0 <= code < 32:
+            raise ValueError(f"trim code {code} lies outside 0 to 31")
         self.time = 0.0
         self.levels = {pin: [(0.0, 0)] for pin in PINS}
         self.reads = []
         self.gates = []
         for k in range(5):
-            self.levels[f"trim{k}"] = [(0.0, (TRIM_CODE >> k) & 1)]
+            self.levels[f"trim{k}"] = [(0.0, (code >> k) & 1)]
 
     def set(self, pin, value, when):
         if self.levels[pin][-1][1] != value:
@@ -87,11 +89,12 @@ class Schedule:
         return start
 
 
-def full(gates):
-    """Checkerboard and inverse: written, gated for `gates[k]` seconds, woken and read."""
-    schedule = Schedule()
+def full(gates, code):
+    """For each (inverse, seconds) of `gates`, the checkerboard (inverse 0) or its inverse written,
+    gated for that long, woken and read."""
+    schedule = Schedule(code)
     schedule.reset()
-    for inverse, duration in enumerate(gates):
+    for inverse, duration in gates:
         for address in range(64):
             schedule.word(address, checkerboard(address, inverse), rst_n=1, en=1, we=1)
         schedule.gate(duration)
@@ -196,7 +199,7 @@ def pattern_lines(directive, supply, bank="xdut.xbank"):
 
 
 def full_deck(schedule, includes):
-    lines = ["retention of checkerboard and inverse through gating"] + circuit(schedule, includes, wake_on_trip=True)
+    lines = ["retention of a stored pattern through gating"] + circuit(schedule, includes, wake_on_trip=True)
     stop = schedule.time + PERIOD
     lines += [
         ".options klu",

@@ -9,8 +9,8 @@ TICK = 200e-12              # breakpoint spacing over the first TICKED of the wa
 TICKED = 10e-9
 
 # SENSE RAMP
-RAMP_BOTTOM = 0.44          # of vdd
-RAMP_TOP = 0.56
+RAMP_BOTTOM = 0.46          # of vdd
+RAMP_TOP = 0.54
 RAMP_RATE = 0.01e6          # of vdd per second, 0.01 a period of eval_clk
 VALID_HIGH_AT = 0.47        # of vdd on the sense pin, well below the trimmed trip
 VALID_LOW_AT = 0.53         # well above it, after the one period a decision may lag
@@ -51,13 +51,13 @@ def _read_back(schedule, early_address=None):
     return wake, edges[0]
 
 
-def ramp_schedule():
+def ramp_schedule(code):
     """Reset, validate and asleep while the tester ramps the sense pin, then woken and read.
 
     Returns the schedule and its moments (source times): the sleep-sampling edge,
     the tester's ramp and relay, the wake edge and the first read edge.
     """
-    schedule = plan.Schedule()
+    schedule = plan.Schedule(code)
     schedule.reset()
     # a validate cycle and a sleep cycle come ahead of the gate
     start = schedule.time + 3 * plan.PERIOD
@@ -80,7 +80,7 @@ def ramp_schedule():
     return schedule, moments
 
 
-def stopped_schedule(level, gated=plan.GATED):
+def stopped_schedule(code, level, gated=plan.GATED):
     """Reset, validate and asleep for `gated`, with eval_clk held at `level` (0 or 1) from 2 us into sleep.
 
     Returns the schedule and its moments: the sleep-sampling edge, the stop, the
@@ -88,7 +88,7 @@ def stopped_schedule(level, gated=plan.GATED):
     """
     if level not in (0, 1):
         raise ValueError(f"eval_clk can stop at 0 or 1, not {level!r}")
-    schedule = plan.Schedule()
+    schedule = plan.Schedule(code)
     schedule.reset()
     start = schedule.gate(gated)
     sample = start - plan.PERIOD
