@@ -71,25 +71,18 @@ def trips(values, out):
 
 def retention(folder, out):
     windows = records(folder / "retention_window.csv")
-    periods = records(folder / "eval_period.csv")
-    figure, (left, right) = plt.subplots(1, 2, figsize=(SIZE[0] * 1.4, SIZE[1]))
+    figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
         points = [(float(line["temp_c"]), float(line["window_us"])) for line in windows
                   if line["corner"] == corner and line["window_us"] != "never"]
         if points:
-            left.plot(*zip(*points), "o-", label=corner)
-        points = [(float(line["temp_c"]), float(line["longest_period_us"])) for line in periods
-                  if line["corner"] == corner and line["longest_period_us"] != "unbounded"]
-        if points:
-            right.plot(*zip(*points), "o-", label=corner)
-    left.set_title("retention window (sleep to trip)")
-    right.set_title("longest eval_clk period")
-    for axes in (left, right):
-        axes.set_yscale("log")
-        axes.set_xlabel("temperature (C)")
-        axes.set_ylabel("us")
-        axes.grid(alpha=0.3, which="both")
-        axes.legend()
+            axes.plot(*zip(*points), "o-", label=corner)
+    axes.set_title("gated retention window (sleep to trip)")
+    axes.set_yscale("log")
+    axes.set_xlabel("temperature (C)")
+    axes.set_ylabel("us")
+    axes.grid(alpha=0.3, which="both")
+    axes.legend()
     figure.tight_layout()
     figure.savefig(out / "retention.png", dpi=DPI)
 

@@ -159,14 +159,10 @@ def test_a_record_at_its_limit_fails():
         plan.read_record("10.0 0.001\nlimit 1\n")
 
 
-def test_crossing_and_longest_period_on_a_ramp():
+def test_crossing_on_a_ramp():
     # VGND rises 1000 V/s in the record.
     assert plan.crossing(record(), 0.45) == pytest.approx(450e-6)
     assert plan.crossing(record(), 0.75) is None
-    assert plan.longest_period(record(), 0.45, 0.12) == pytest.approx(120e-6)
-    assert plan.longest_period(record(), 0.65, 0.12) is None
-    with pytest.raises(fit.ModelError):
-        plan.longest_period(record(), 0.45, -0.01)
 
 
 def test_breakeven_after_the_trip():
@@ -201,3 +197,30 @@ def test_supply_file_round_trip_and_garble(tmp_path):
     (tmp_path / "supply.par").write_text("ungated 60e-9\nlevel 0 56e-9\nlevel 1.5\n")
     with pytest.raises(fit.ModelError):
         plan.read_supply(tmp_path / "supply.par")
+
+
+# SLOW EVALUATION CLOCK
+@pytest.mark.parametrize("period_us", [1.0, 33.1])
+def test_first_decision_comes_two_and_a_half_periods_after_sleep(tmp_path, period_us):
+    (tmp_path / "model.par").write_text((CASES / "logic_model.par").read_text())
+    output = plan.run_model(ROOT, tmp_path, "tb_slow_eval",
+                            [f"+period_ns={period_us * 1e3}", f"+stop_ns={4 * period_us * 1e3}", "+code=16"],
+                            extra=["rtl/bomret_logic.sv"])
+    decisions, _ = plan.read_decisions(output)
+    assert decisions[0][0] == pytest.approx(2.5 * period_us * 1e-6 - 1e-9, abs=1e-12)
+    assert decisions[0][1] > 0
+
+
+def test_decisions_read_in_order_and_valid_fell():
+    text = "decision 1 at 2499.000 ns, vgnd 0.100000\ndecision 2 at 3499.000 ns, vgnd 0.200000\n" \
+           "valid_fell_ns = 3505.000\nvgnd_at_valid_fell = 0.2\n"
+    decisions, fell = plan.read_decisions(text)
+    assert decisions == [(pytest.approx(2.499e-6), 0.1), (pytest.approx(3.499e-6), 0.2)]
+    assert fell == pytest.approx(3.505e-6)
+
+
+@pytest.mark.parametrize("text", ["", "stopped_ns = 5.0, vgnd 0.1\n", "decision 2 at 1.0 ns, vgnd 0.1\n",
+                                  "decision 1 at 1.0 ns, vgnd 0.1\ngarbage\n"])
+def test_no_decision_or_a_garbled_output_fails(text):
+    with pytest.raises(fit.ModelError):
+        plan.read_decisions(text)

@@ -250,10 +250,11 @@ def error_pct(model, transistors):
 
 # MODEL RUNS
 
-def run_model(root, folder, bench, args=()):
-    """Compile the model with model/<bench>.sv and run it in `folder`, which holds model.par; returns its output."""
+def run_model(root, folder, bench, args=(), extra=()):
+    """Compile the model with model/<bench>.sv and the `extra` sources, and run it in `folder`, which holds
+    model.par; returns its output."""
     program = folder / f"{bench}.vvp"
-    sources = [root / MODEL, root / "model" / f"{bench}.sv"]
+    sources = [root / MODEL, root / "model" / f"{bench}.sv"] + [root / path for path in extra]
     try:
         command = ["iverilog", "-g2012", "-I", str(root / "model"), "-o", str(program)]
         built = subprocess.run(command + [str(path) for path in sources],
@@ -311,15 +312,24 @@ def crossing(record, level):
         return None
 
 
-def longest_period(record, trip, budget):
-    """Longest evaluation period (s) whose rise from `trip` stays within `budget` (V); None if it never does."""
-    if budget <= 0:
-        raise ModelError(f"budget {budget * 1e3:.1f} mV leaves no period")
-    start = crossing(record, trip)
-    if start is None:
-        return None
-    end = crossing(record, trip + budget)
-    return None if end is None else end - start
+def read_decisions(text):
+    """Decisions that tb_slow_eval printed, as (seconds after the sleep-sampling edge, VGND in volts), and
+    when valid fell (None where it did not). An output with no decision or a line it cannot read raises."""
+    decisions, fell = [], None
+    for line in text.splitlines():
+        found = re.fullmatch(r"decision (\d+) at (\S+) ns, vgnd (\S+)", line.strip())
+        if found:
+            if int(found.group(1)) != len(decisions) + 1:
+                raise ModelError(f"decision {found.group(1)} out of order")
+            decisions.append((float(found.group(2)) * 1e-9, float(found.group(3))))
+        elif line.startswith("valid_fell_ns = "):
+            fell = float(line.split("=")[1]) * 1e-9
+        elif line.strip() and not line.startswith(("vgnd_at_valid_fell = ", "stopped_ns = ")) \
+                and "$finish" not in line:
+            raise ModelError(f"cannot read the line '{line.strip()}'")
+    if not decisions:
+        raise ModelError("the run made no decision")
+    return decisions, fell
 
 
 def interpolated(table, level):
