@@ -25,6 +25,7 @@ SETTLE = 50e-9          # from the footer turning on to reading the cells
 TICK = 200e-12
 TICKED = 5e-9
 HOLD_STEP = "200n"
+LEVEL_TOLERANCE = 1e-4  # volts between a held level and the bisection's, far under the final bracket
 PERIOD = 1e-6
 BANK_INPUTS = ([f"row{k}" for k in range(4)] + [f"col{k}" for k in range(4)] + [f"din{k}" for k in range(4)]
                + ["pre_n", "wl_en", "we_en", "sa_en", "footer_on"])
@@ -172,8 +173,10 @@ def searched_levels(log, folder, inverse, trip, top, check, swing):
             raise BenchError(f"pattern {inverse} step {step}: the deck and its record disagree on a lost cell")
         levels.append(level)
         outcomes.append(lost)
+    # The deck keeps its bracket in printed numbers of six digits, so its levels drift from the exact
+    # bisection by a few microvolts a step.
     expected = bisection_levels(trip, top, outcomes[:-1])
-    if len(expected) != len(levels) or any(abs(a - b) > 1e-5 for a, b in zip(levels, expected)):
+    if len(expected) != len(levels) or any(abs(a - b) > LEVEL_TOLERANCE for a, b in zip(levels, expected)):
         raise BenchError(f"pattern {inverse}: held levels {levels} differ from the bisection's {expected}")
     if len(levels) != (HALVINGS + 1 if outcomes and outcomes[0] else 1):
         raise BenchError(f"pattern {inverse}: the bisection stopped after {len(levels)} levels")
