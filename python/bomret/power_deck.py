@@ -10,8 +10,8 @@ SLEEP_AFTER_EVAL = 20e-9    # the sleep-sampling clk edge follows a rising edge 
 UNGATED_WINDOW = 1e-6       # averaged just ahead of sleep
 SETTLED = 0.02              # the two halves of the ungated window agree within this share
 GATED = 11e-6               # asleep to the end of the run
-# At ff the VGND reservoir puts the trip about 35 us after sleep, so the run goes on past it.
-GATED_AT = {"ff": 40e-6}
+# At ff the VGND reservoir puts the trip about 40 us after sleep, so the run goes on past it.
+GATED_AT = {"ff": 46e-6}
 MAX_STEP = 10e-9            # bounds the time step through gating
 STOP_SETTLE = 1e-6          # left out after the trip before the stopped current is averaged
 MIN_STOPPED = 2e-6          # shortest stopped window that is averaged
