@@ -4,7 +4,8 @@ TIGHT_RELTOL ?= 1e-6
 
 BANK_STATE = benches/bank_state_ic.spice benches/bank_state_save.spice benches/bank_state_check.ctl
 GENERATED = spice/array.spice spice/ladder.spice spice/tap_select.spice $(BANK_STATE)
-LOGIC = build/logic/bomret_logic.spice build/logic/bomret_logic_cone.spice
+LOGIC = build/logic/bomret_logic.spice build/logic/bomret_logic_cone.spice build/logic/bomret_logic_held.spice \
+	build/logic/bomret_logic_use.spice
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all build logic layout test signoff convergence long_hold crossings eval_clk_long model_records datasheet clean

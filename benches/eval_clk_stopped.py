@@ -10,7 +10,9 @@ from bomret.detector_deck import search_code          # noqa: E402
 from bomret.run import environment, includes, ngspice_together, run_bench   # noqa: E402
 from bomret.waveform import read_wrdata               # noqa: E402
 
-BLOCKS = ["build/logic/bomret_logic.spice", "spice/array.spice", "spice/bank.spice"]
+# test stays low through the run, so the logic is the netlist without the search's registers,
+# which sit in reset then.
+BLOCKS = ["build/logic/bomret_logic_use.spice", "spice/array.spice", "spice/bank.spice"]
 TOP = ROOT / "spice/bomret.spice"
 RUNS = {"high": 1, "low": 0}
 # 20 us in CI, the specification's gating window. At ff the VGND reservoir keeps VGND below the

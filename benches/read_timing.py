@@ -9,7 +9,9 @@ from bomret.detector_deck import search_code          # noqa: E402
 from bomret.run import environment, includes, ngspice, run_bench   # noqa: E402
 from bomret.waveform import read_wrdata               # noqa: E402
 
-BLOCKS = ["build/logic/bomret_logic.spice", "spice/array.spice", "spice/bank.spice",
+# test stays low through the run, so the logic is the netlist without the search's registers,
+# which sit in reset then.
+BLOCKS = ["build/logic/bomret_logic_use.spice", "spice/array.spice", "spice/bank.spice",
           "spice/bomret.spice"]
 ORDER = ["split_margin_ns", "precharge_margin_ns", "column_margin_ns", "pair_lead_ns", "sense_delay_ns",
          "dataline_split_mv", "read_errors", "cell_errors", "splits_missing", "precharge_missing", "reads"]

@@ -9,7 +9,9 @@ from bomret import retention_deck as plan             # noqa: E402
 from bomret.detector_deck import search_code          # noqa: E402
 from bomret.run import environment, includes, ngspice_together, printed, run_bench   # noqa: E402
 
-BLOCKS = ["build/logic/bomret_logic.spice", "spice/array.spice", "spice/bank.spice",
+# test stays low through the run, so the logic is the netlist without the search's registers,
+# which sit in reset then.
+BLOCKS = ["build/logic/bomret_logic_use.spice", "spice/array.spice", "spice/bank.spice",
           "spice/bomret.spice"]
 PATTERNS = {"checkerboard": 0, "inverse": 1}
 

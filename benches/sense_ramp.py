@@ -9,7 +9,9 @@ from bomret.detector_deck import search_code          # noqa: E402
 from bomret.run import environment, includes, ngspice, run_bench   # noqa: E402
 from bomret.waveform import read_wrdata               # noqa: E402
 
-BLOCKS = ["build/logic/bomret_logic.spice", "spice/array.spice", "spice/bank.spice",
+# test stays low through the run, so the logic is the netlist without the search's registers,
+# which sit in reset then.
+BLOCKS = ["build/logic/bomret_logic_use.spice", "spice/array.spice", "spice/bank.spice",
           "spice/bomret.spice"]
 ORDER = ["valid_before", "valid_after", "valid_fell_vdd", "sense_wake_mv", "bit_errors", "early_read_wordlines"]
 

@@ -21,4 +21,5 @@ python3 scripts/logic_to_spice.py \
   --cone-spice build/logic/bomret_logic_cone.spice \
   --hold test=0 \
   --held-spice build/logic/bomret_logic_held.spice \
+  --held-whole build/logic/bomret_logic_use.spice \
   --liberty "$LIBERTY"

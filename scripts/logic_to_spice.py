@@ -181,6 +181,7 @@ def main():
     parser.add_argument("--cone-spice", help="SPICE file of that cone, same ports, subcircuit TOP_cone")
     parser.add_argument("--hold", help="comma-separated PORT=LEVEL held for a second cone of the same outputs")
     parser.add_argument("--held-spice", help="SPICE file of the held cone, same ports, subcircuit TOP_held")
+    parser.add_argument("--held-whole", help="SPICE file of the whole logic with --hold, subcircuit TOP")
     parser.add_argument("--liberty", help="Liberty of the kit's cells, read for functions, with --hold")
     args = parser.parse_args()
     if args.hold and not (args.cone and args.held_spice and args.liberty):
@@ -262,6 +263,12 @@ def main():
                     f"fan-in cone of {args.cone} in {args.top} with {args.hold} held, nets that are then "
                     f"constant tied to their rail, written by scripts/logic_to_spice.py",
                     spice_ports, kept, pins, held_name)
+        if args.held_whole:
+            outputs = [name for name, direction, _ in ports if direction == "output"]
+            write_spice(args.held_whole, args.top,
+                        f"{args.top} with {args.hold} held, nets that are then constant tied to their rail, "
+                        f"written by scripts/logic_to_spice.py",
+                        spice_ports, cone(instances, outputs, module["ports"], constant), pins, held_name)
 
     # VERILOG
     with open(args.verilog, "w") as out:
