@@ -59,11 +59,12 @@ def test_slots_are_handed_out_once_each_and_the_next_waits(tmp_path, monkeypatch
     monkeypatch.setattr(run, "WHOLE_SLOTS", 2)
     monkeypatch.setattr(run, "SLOT_POLL", 0.01)
     got = []
-    with run.whole_slot() as first, run.whole_slot() as second:
-        waiter = threading.Thread(target=lambda: got.append(run.whole_slot().__enter__()))
+    with run.slot("whole") as first, run.slot("whole") as second, run.slot("cpu") as cpu:
+        waiter = threading.Thread(target=lambda: got.append(run.slot("whole").__enter__()))
         waiter.start()
         waiter.join(0.3)
         assert {first, second} == {0, 1}
+        assert cpu == 0
         assert got == []
     waiter.join(2)
     assert got in ([0], [1])

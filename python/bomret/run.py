@@ -13,10 +13,13 @@ class BenchError(RuntimeError):
     pass
 
 
-# A whole-circuit run holds 2.5 to 3.3 GB. Sign-off runs eight benches side by side, so the
-# whole-circuit simulations of every bench share these slots, which keeps the peak inside 19 GB.
+# SLOTS
+# Sign-off runs as many benches at once as the machine has cores, and a bench may start two
+# simulations. Every simulation therefore takes one of CPU_SLOTS, and a whole-circuit one, which
+# holds 2.3 to 2.6 GB, also one of WHOLE_SLOTS first, which keeps the peak inside 19 GB.
 SLOTS = pathlib.Path(__file__).resolve().parents[2] / "build" / "slots"
 WHOLE_SLOTS = int(os.environ.get("BOMRET_WHOLE_SLOTS", "5"))
+CPU_SLOTS = int(os.environ.get("BOMRET_CPU_SLOTS", str(os.cpu_count() or 1)))
 SLOT_POLL = 2.0             # seconds between tries for a free slot
 
 
@@ -45,12 +48,13 @@ def includes(corner, root, blocks):
 
 
 @contextlib.contextmanager
-def whole_slot():
-    """Hold one of WHOLE_SLOTS lock files under build/slots, waiting for one to come free."""
+def slot(kind="whole"):
+    """Hold one of the lock files of `kind` ("whole" or "cpu") under build/slots, waiting for one to come free."""
     SLOTS.mkdir(parents=True, exist_ok=True)
+    count = {"whole": WHOLE_SLOTS, "cpu": CPU_SLOTS}[kind]
     while True:
-        for number in range(WHOLE_SLOTS):
-            handle = open(SLOTS / f"whole{number}.lock", "w")
+        for number in range(count):
+            handle = open(SLOTS / f"{kind}{number}.lock", "w")
             try:
                 fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
             except BlockingIOError:
@@ -68,15 +72,17 @@ def whole_slot():
 def ngspice(deck_text, folder, name, whole=False):
     """Run one batch ngspice deck and return its log; any error or failed measure raises.
 
-    A whole-circuit deck (`whole`) waits for a slot. The CPU seconds and peak resident
-    memory of the run are added to costs.txt in `folder`.
+    Every run waits for a CPU slot, and a whole-circuit deck (`whole`) for a whole-circuit
+    slot before that. The CPU seconds and peak resident memory of the run are added to
+    costs.txt in `folder`.
     """
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
     with contextlib.ExitStack() as stack:
         if whole:
-            stack.enter_context(whole_slot())
+            stack.enter_context(slot("whole"))
+        stack.enter_context(slot("cpu"))
         with open(folder / f"{name}.out", "w") as output:
             started = time.monotonic()
             process = subprocess.Popen(["ngspice", "-b", "-o", str(log), str(deck)], cwd=folder,
