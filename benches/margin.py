@@ -13,7 +13,7 @@ from bomret.run import BenchError, environment, ngspice, printed, run_bench   # 
 from bomret.waveform import read_wrdata               # noqa: E402
 
 TOP = 0.01              # volts below vdd, the highest held level
-HALVINGS = 6            # of the bracket from the trip to the top, to under 13 mV
+HALVINGS = 6            # of the span from the trip to the top, to 13 to 16 mV
 # At ff a 10 us hold read the flip 160 mV above a 1 ms hold, and 100 us came within 5 mV of it.
 # At fs VGND reaches the trip about 15.5 us after sleep, so each level is held longer than that.
 # BOMRET_HOLD_US overrides the hold for the long runs outside CI.

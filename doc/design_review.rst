@@ -84,7 +84,7 @@ The first circuit was reviewed once it worked at every corner on its schematic, 
      - Exists
    * - The margin bench calls a cell held while q - qb keeps its sign on a 20 mV/us ramp. At ff one cell kept the right sign for 35 us at VGND = 1.50 V and read wrong after waking, and at tt cells held 1 ms were lost from 1.40 V where the ramp found nothing.
      - serious
-     - A flip is data not restored after a hold and a wake through the footer. Five coarse held levels from the trip to VDD minus 10 mV bracket the flip, and five fine levels split the lowest step that lost a cell. The hold is 10 us at every corner. A ramp was dropped as the bracket, because its sign change at fs came 180 mV above the level a wake lost.
+     - A flip is data not restored after a hold and a wake through the footer. A bisection of held levels from VDD minus 10 mV down to the trip brackets the flip to 13 to 16 mV. The hold is 100 us at ff, 20 us at fs and 10 us elsewhere. A ramp was dropped as the bracket, because its sign change at fs came 180 mV above the level a wake lost.
      - ``margin`` bench by hold and wake, unit tests of the flip rule (a right sign but a wrong value after the wake is a flip), and ``make long_hold`` with 1 ms holds at tt and ff outside CI.
      - yes
    * - Trim widened the spread at ss (trimmed sigma 0.0052 VDD, untrimmed 0.0045), because the search truncated by half a step on average and the ramp read the trip on a 0.003 VDD grid locked to the tap.
@@ -94,9 +94,9 @@ The first circuit was reviewed once it worked at every corner on its schematic, 
      - yes
    * - The gated bank and the detector drew more than the ungated bank at every corner, because the detector spent 2.55 pJ per evaluation and kept evaluating after the trip.
      - serious
-     - Evaluations stop once ``above`` is set while asleep. The datasheet will give the longest ``eval_clk`` period and the break-even sleep time from the model.
-     - ``power`` bench at tt and ff (``energy_pj``, ``saving_pct``, ``breakeven_us``) and the ``stop_at_trip`` row. Logic testbench case.
-     - yes (model tables no)
+     - Evaluations stop once ``above`` is set while asleep. The datasheet gives the break-even sleep time from the model. The table of longer ``eval_clk`` periods that it once gave was withdrawn (finding 25 below).
+     - ``power`` bench at tt and ff (``energy_pj``, ``saving_pct``, ``breakeven_us``) and the ``stop_at_trip`` row. Logic testbench case. ``breakeven.csv`` from ``make model_records``.
+     - yes
    * - The header gate was ratioed. With ``power`` low, ``fire`` high and the outputs not yet split, one PMOS fought a three-high NMOS stack and the gate sat between 0.30 and 0.72 V at sf.
      - serious
      - The pull-up is the dual of the pull-down.
@@ -147,3 +147,88 @@ The first circuit was reviewed once it worked at every corner on its schematic, 
      - fs moves to 1.62 V and 70 C. The bank is mended until the margin holds there.
      - ``retention_margin`` and ``function_corners`` at fs. A reservoir of about 12 pF of NMOS gate on VGND cuts the rise in one period from 0.256 to 0.029 V there.
      - yes
+
+Review of the landed macro
+--------------------------
+
+Once every row of the specification was met, the landed macro was reviewed by reading its netlists, benches, logic, model, records and datasheet, by rerunning CI on a clean clone and by repeating the trim and the retention with other seeds and patterns. The plan for the drowsy and per-row modes was reviewed in the same way before any of it was designed. No requirement was eased. Findings 34 to 38 belong to those modes, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 30 24 8
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+     - Exists
+   * - The datasheet's longest ``eval_clk`` period counted one period of rise from the trip and left out that the first decision comes up to 2.5 periods after sleep. At ff and 70 C, at its 33.1 us, VGND reaches the flip level before the first decision with ``valid`` at 1, and a longer high phase also costs more.
+     - serious
+     - The table and the advice to slow ``eval_clk`` are withdrawn. Gated retention keeps ``eval_clk`` at 1 MHz.
+     - ``slow_eval.csv`` from ``make model_records``: the logic's RTL around the model at ff and 70 C first decides 82.75 us after sleep at a 33.1 us period, with VGND at 1458.7 mV against a flip level of 1459.4 mV. The datasheet.
+     - yes
+   * - The margin was read in the flattering direction: the midpoint of the flip bracket, the coarse-ramp trip, and a 10 us hold at fs that reads the flip 26.5 mV above a 1 ms hold.
+     - moderate
+     - The margin takes the highest level that every wake restored and the upper end of the fine ramp's trip bracket, prints both ends of both, and holds each level 20 us at fs, longer than the time to the trip there.
+     - ``margin`` bench and the ``retention_margin`` row; unit tests of the bisection and of the bank's bracket over both patterns.
+     - yes
+   * - The whole-circuit benches held trim code 15, while the nominal die trims to 16 at every corner.
+     - moderate
+     - Each whole-circuit bench first runs the logic's search on the nominal die at its corner and holds the code it returns.
+     - ``retention``, ``sense_ramp``, ``evaluate``, ``power``, ``read_timing`` and ``eval_clk_stopped`` benches, which print ``trim_code``.
+     - yes
+   * - An access presented at the edge that samples ``sleep`` high is dropped, but the documents named only the drop at the wake edge.
+     - moderate
+     - The port table and the datasheet's sequence state both drops.
+     - Logic testbench case, README and datasheet.
+     - yes
+   * - No planted fault had been shown to move a figure of the model.
+     - moderate
+     - The model bench was run once on the copy with the footer fault.
+     - Design notes, section Model parameters: the bench stops at its awake operating point, and with its checks turned off every parameter moves (vsat from 1546 mV to 0 V).
+     - yes
+   * - Gated retention never pays while the data is valid: the break-even sleep time lies after the trip at every corner.
+     - serious
+     - The README and the datasheet say that gated retention is a guard for a window, and label where each current is taken. A drowsy mode with a VGND clamp is to hold data without evaluations.
+     - The documents; the drowsy saving row.
+     - documents yes, drowsy row not built yet
+   * - A whole-circuit ngspice run holds 2.5 GB, eight at once need about 21 GB of the 23, and the kernel killed a CI run when more simulations ran beside it.
+     - serious
+     - Whole-circuit simulations share five slots under ``build/``, and a sampler beside CI records the peak.
+     - The CI table with its peak memory (design notes, section Run times).
+     - yes
+   * - CI took 80 to 84 minutes against its 30-minute aim, and the notes put 3.5 minutes of each run into subcircuit expansion, which holds only outside the sign-off run folder.
+     - serious
+     - Each run's CPU and memory are measured in its run folder, the benches are cut where no figure moves, and the notes are corrected.
+     - The CI table (design notes, section Run times).
+     - yes, the aim is missed
+   * - The break-even table labelled the bank's current at saturation as at the trip, and the power and gated benches kept the kit's default gmin, which adds 2.7 nA to the awake bank at tt.
+     - moderate
+     - The labels say where each current is taken, and both benches run at a gmin of 1e-15 S.
+     - ``power`` and ``gated`` benches.
+     - yes
+   * - Per-row gating: after a trip, a row gated later joins a bus near 1.3 V with its bit still 1, and the bus stays charged through the wake.
+     - serious
+     - The bus gets its own footer, a join closes only while ``above`` is clear, and a row gated while ``above`` is set has its bit cleared.
+     - Logic testbench case and a whole-circuit case with the bus under 50 mV before any join closes.
+     - not built yet
+   * - The drowsy saving row could not be met as written: it counted the logic on the drowsy side only, asked for 50%, and needed a transient longer than CI allows.
+     - serious
+     - The whole macro on both sides with both clocks parked, goals of 35% at fs and 40% at ff, the level from an operating point, the saving from the model checked by one transistor run.
+     - The drowsy level and saving rows.
+     - not built yet
+   * - Per-row gating with the detector running costs power at every corner.
+     - serious
+     - Per-row gating runs on the clamp with ``eval_clk`` allowed to park.
+     - The per-row saving from the model against the number of gated rows.
+     - not built yet
+   * - The new modes' whole-circuit rows at five corners would take about 985 CPU-minutes.
+     - serious
+     - New whole-circuit rows run in CI at their worst corner and the rest as recorded make targets.
+     - The CI table.
+     - not built yet
+   * - Accesses to awake rows disturb a gated cell's high node through its pass gate, lowering the flip level at fs by an estimated 45 to 75 mV.
+     - moderate
+     - The flip level is also searched with that disturbance at fs and ff and held to the margin rows.
+     - The margin bench's disturbed variant.
+     - not built yet

@@ -23,20 +23,20 @@ bomret is a hard macro for SKY130 microcontrollers. It holds a 256-bit SRAM bank
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of 4a644bd with an empty HOME on 2026-12-25, which ran `signoff run` on `signoff/bomret.toml` over every corner and sample and on `signoff/detector.toml` (4798 s on eight cores). The bank and the logic are simulated from their schematics and the detector from its capacitance extraction in every bench but the noise estimate. Sign-off prints these rows as "on the schematic" because the kit's standard cells in the benches are simulated from their netlists. The verdict was SIGNOFF OPEN for the macro, where every row was met except trip_delay (on the pending list as out of reach, see below), and SIGNOFF PASS for the drawn detector alone. The datasheet (`doc/datasheet.md`) gives the same rows for a chip team.
+Every figure below comes from one run of `.ci/run` on a clean clone of d52bdea with an empty HOME on 2026-12-26, which ran `signoff run` on `signoff/bomret.toml` over every corner and sample and on `signoff/detector.toml` (@@WALL@@ on eight cores, see CI below). The bank and the logic are simulated from their schematics and the detector from its capacitance extraction in every bench but the noise estimate. Sign-off prints these rows as "on the schematic" because the kit's standard cells in the benches are simulated from their netlists. The verdict was SIGNOFF OPEN for the macro, where every row was met except trip_delay (out of reach, see below), and SIGNOFF PASS for the drawn detector alone. The datasheet (`doc/datasheet.md`) gives the same rows for a chip team.
 
 | Row | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
-| function_typical | 0 bit errors | 0 (VGND 11 mV at wake, `valid` held) | tt | schematic bank and logic, extracted detector | retention bench |
-| function_corners | 0 bit errors | 0 at every corner. At fs `valid` fell 15.5 us into gating and the chip woke the bank there | ss, ff, sf, fs | schematic bank and logic, extracted detector | retention bench, one run a corner |
-| trip_trimmed | 0.47 to 0.53 VDD | 0.4905 to 0.5035 VDD | all five | extracted detector | trim bench, 10 samples a corner |
-| trip_untrimmed (reported) | | 0.4790 to 0.5180 VDD at code 16 | all five | extracted detector | trim bench, 10 samples a corner |
-| retention_margin | at least 100 mV | 143.6 mV worst (fs sample 5), 456.8 mV worst at ff, 794.8 mV or more at tt, ss and sf | all five | schematic bank, extracted detector | margin bench, 5 samples a corner |
+| function_typical | 0 bit errors | 0 (VGND 10.9 mV at wake, `valid` held) | tt | schematic bank and logic, extracted detector | retention bench |
+| function_corners | 0 bit errors | 0 at every corner. At fs the detector cleared `valid` 18.5 us into gating in the inverse run, and the chip woke the bank there | ss, ff, sf, fs | schematic bank and logic, extracted detector | retention bench, one run a pattern and corner |
+| trip_trimmed | 0.47 to 0.53 VDD | 0.4903 to 0.5017 VDD | all five | extracted detector | trim bench, 10 samples a corner |
+| trip_untrimmed (reported) | | 0.4798 to 0.5221 VDD at code 16 | all five | extracted detector | trim bench, 10 samples a corner |
+| retention_margin | at least 100 mV | 150.2 mV worst (fs sample 2), 462.6 mV worst at ff, 802.4 mV or more at tt, ss and sf | all five | schematic bank, extracted detector | margin bench, 5 samples a corner |
 | wake | at most 20 ns | 1.36 ns | ss | schematic | wake bench |
 | standby | at most 50 nW | 0.66 nW | ff | extracted detector | standby bench (also in `signoff/detector.toml`) |
-| mean_current | at most 2 uA | 1.75 uA | tt | extracted detector | evaluate bench |
+| mean_current | at most 2 uA | 1.77 uA | tt | extracted detector | evaluate bench |
 | model_agreement | at most 10% | 0.77% (VGND 21.1, 51.6 and 183.7 mV from transistors at 2, 5 and 20 us, 21.0, 51.3 and 182.3 mV from the model) | tt, 70 C | model against schematic bank | model bench |
-| gated_current (stretch) | at most 20% | 5.2% | ff | schematic | gated bench |
+| gated_current (stretch) | at most 20% | 4.5% | ff | schematic | gated bench |
 | logic_bench | 0 failures | 0 of 6719 checks | | RTL and model | logic bench |
 | trim_search_bench | 0 failures | 0 of 2261 checks, 44 model offsets across and beyond the trim range, `done` within 7 periods | | RTL and model | logic bench |
 | logic_reset | 0 unknown outputs | 0 | | mapped netlist, kit cell models | reset bench |
@@ -44,74 +44,71 @@ Every figure below comes from one run of `.ci/run` on a clean clone of 4a644bd w
 | flow_setup_slack | at least 0 ns | 1.091 ns (slow) | slow and fast, 5% derate | stock OpenROAD flow | flow bench |
 | flow_hold_slack | at least 0 ns | 0.065 ns (fast) | slow and fast, 5% derate | stock OpenROAD flow | flow bench |
 
-The drawn detector passed DRC in the kit's KLayout deck and in Magic's rules and matched its schematic in LVS (363 devices, 13 ports), as did the ladder, the tap trees, the comparator and the latch on their own. Every planted fault was caught: the missing wire from ladder tap n16 failed LVS, a fire-buffer pull-up drawn at minimum length passed LVS and failed the standby row, footer switch gates tied to the driver's first stage failed the wake row, and a search that keeps a bit when `above` is low failed the trim_search_bench row.
+The drawn detector passed DRC in the kit's KLayout deck and in Magic's rules and matched its schematic in LVS (363 devices, 13 ports), as did the ladder, the tap trees, the comparator and the latch on their own. Every planted fault was caught: the missing wire from ladder tap n16 failed LVS, a fire-buffer pull-up drawn at minimum length passed LVS and failed the standby row, footer switch gates tied to the driver's first stage failed the wake row, and a search that keeps a bit when `above` is low failed the trim_search_bench row. `signoff run --release` gave the same verdicts on the tree of 5b90f4d, whose benches ran the same simulations: SIGNOFF OPEN for the macro with only trip_delay open, which carries the records of its three attempts, and SIGNOFF PASS for the detector.
 
 The project's own rows, from the same run:
 
 | Row | Limit | Value | Corner | Run |
 |---|---|---|---|---|
 | trip_resolution | at most 0.0005 VDD | 0.0005 VDD in every sample | all five, 10 samples | trim bench |
-| kickback | at most 0.005 VDD | 0.0026 to 0.0049 VDD (worst ff sample 7) | all five, 10 samples | trim bench |
-| trip_delay | at most 1010 ns | 1002.8 to 1014.1 ns, missed at ss (worst sample 6) and fs, on the pending list as out of reach | all five, 10 samples | trim bench |
+| kickback | at most 0.005 VDD | 0.0026 to 0.0049 VDD (worst ff sample 6) | all five, 10 samples | trim bench |
+| trip_delay | at most 1010 ns | 1002.8 to 1014.3 ns, missed at ss (worst sample 1) and fs, out of reach after three attempts | all five, 10 samples | trim bench |
 | test_clear | 0 | 0 | all five, 10 samples | trim bench |
-| tap_settling | at most 0.002 VDD | 0.00159 VDD at ss, 0.00054 at fs, 0.00058 at sf | ss, fs, sf | tap_settling bench |
+| tap_settling | at most 0.002 VDD | 0.00159 VDD at ss, 0.00053 at fs, 0.00058 at sf | ss, fs, sf | tap_settling bench |
 | tap_kick | at most 0.005 VDD | 0.0034 to 0.0044 VDD | ss, fs, sf | tap_settling bench |
-| header_gate | at most 0.1 VDD | 0.062 VDD worst (fs) | ss, fs, sf | tap_settling bench |
+| header_gate | at most 0.1 VDD | 0.062 VDD worst (ss) | ss, fs, sf | tap_settling bench |
 | test_unit_short | at most 0.05 of a unit | 0.032 to 0.037 | ss, fs, sf | tap_settling bench |
 | test_unit_short_cold | at most 0.05 of a unit | 0.039 | sf at 0 C | tap_settling bench |
 | vgnd_load | at least 1 | 11.7 (ss) to 15.4 (ff) | all five | vgnd_load bench |
 | comparator_noise (estimate from .noise, schematic detector) | at most 0.004 VDD, 3 sigma | 0.0013 to 0.0016 VDD | all five | noise bench |
 | stop_at_trip | 0 | 0 evaluations after the trip | ff | power bench |
-| gating_saving (stretch) | at least 0% | -26242% at tt (missed), 62.0% at ff | tt, ff | power bench |
+| gating_saving (stretch) | at least 0% | -44407% at tt (missed), 64.1% at ff | tt, ff | power bench |
 | read_split | at least 0.2 ns | 0.365 ns (ff), 0.589 ns (ss) | ss, ff | read_timing bench |
 | read_dataline | at least 100 mV | 1629 mV (ss), 1949 mV (ff) | ss, ff | read_timing bench |
 | read_burst_errors, read_burst_cells | 0 | 0 | ss, ff | read_timing bench |
 | sense_ramp_valid_held | 1 | 1 at every corner | all five | sense_ramp bench |
-| sense_ramp_valid_cleared | 0 | 0 at every corner (`valid` fell at 0.5049 VDD at ff and 0.4949 to 0.4951 VDD elsewhere, code 15) | all five | sense_ramp bench |
+| sense_ramp_valid_cleared | 0 | 0 at every corner (`valid` fell at 0.4949 VDD at sf and 0.5048 to 0.5051 VDD elsewhere, code 16) | all five | sense_ramp bench |
 | sense_ramp_read | 0 bit errors | 0 | all five | sense_ramp bench |
 | first_access | 0 wordlines | 0 | all five | sense_ramp bench |
 | eval_clk_stopped (stretch) | 0 cells | 0, because VGND stays below the trip for the 20 us run | ff | eval_clk_stopped bench |
 
-Trim narrows the spread of the trip at every corner (10 samples each, errors from 0.50 VDD, made by `scripts/trim_spread.py` from the run's values table). The search runs at 1.80 V and 27 C, and at ss and sf some dies trimmed one step low, because the comparator's offset there differs from its offset in use at 1.62 V (see `doc/notes.md`):
+Trim narrows the spread of the trip at every corner (10 samples each, errors from 0.50 VDD, made by `scripts/trim_spread.py` from the run's values table). The search runs at 1.80 V and 27 C. Most dies land within half a step of 0.50 VDD, but some trim one step low, tt included, where the search runs at the supply and temperature of use, so the comparator's decisions in test mode and in use differ on those dies (see `doc/notes.md`):
 
-| Corner | Trimmed sigma | Trimmed worst error | Untrimmed sigma | Untrimmed worst error |
-|---|---|---|---|---|
-| tt | 0.0021 | -0.0041 | 0.0110 | -0.0160 |
-| ss | 0.0031 | -0.0095 | 0.0118 | -0.0210 |
-| ff | 0.0016 | +0.0035 | 0.0105 | +0.0180 |
-| sf | 0.0029 | -0.0086 | 0.0126 | -0.0205 |
-| fs | 0.0024 | -0.0050 | 0.0115 | +0.0175 |
+@@SPREAD@@
 
-A cell has flipped when a wake through the footer does not restore it. The margin bench holds VGND at each level (100 us at ff, 10 us elsewhere), wakes the bank and reads every cell, and prints the flip level with its resolution (13 to 16 mV). At tt, ss and sf no wake up to VDD minus 10 mV lost a cell, so the margin there is a lower bound. On a nominal die at fs, a 1 ms hold read the flip 26.5 mV below the 10 us hold (see `doc/notes.md`). VGND carries a reservoir of about 12 pF of NMOS gate, which holds the rise in one period from the trip to 28 to 30 mV at fs.
+A cell has flipped when a wake through the footer does not restore it. The margin bench holds VGND at a level (100 us at ff, 20 us at fs, longer than the time from sleep to the trip there, 10 us elsewhere), wakes the bank and reads every cell, and bisects the held level until the flip lies in a bracket of 13 to 16 mV. The margin takes the safe end of each bracket: the highest level that every wake restored, and the upper end of the fine ramp's trip bracket. At tt, ss and sf no wake from VDD minus 10 mV lost a cell, so the margin there is a lower bound. On a nominal die at fs, a 1 ms hold read the flip 26.5 mV below a 10 us hold (see `doc/notes.md`). VGND carries a reservoir of about 12 pF of NMOS gate, which holds the rise in one period from the trip to 28 to 30 mV at fs.
 
-The retention bench wakes the bank from the chip's side as soon as `valid` falls, and the sense_ramp bench ramps VGND through the sense pin from the tester's source across the trip at every corner, opens the tester's relay, wakes the bank with a read presented at the edge that samples `sleep` low (which must be dropped) and reads every word back. The read_timing bench times each amplifier's `sa_done` against the precharge start and the next column over ten reads at 50 MHz. The evaluate bench also ran the case of `eval_clk` parked for 50 us before sleep, entering sleep in each phase of `eval_clk` with VGND at 0.1 VDD: `arm` stayed low until the synchroniser released it and `above` never rose.
+Each whole-circuit bench first runs the logic's own trim search on the nominal die at its corner and holds the code that it returns, 16 at every corner. The retention bench runs the checkerboard and its inverse as two simulations from reset, and wakes the bank from the chip's side as soon as `valid` falls. The sense_ramp bench ramps VGND through the sense pin from the tester's source across the trip at every corner, opens the tester's relay, wakes the bank with a read presented at the edge that samples `sleep` low (which must be dropped) and reads every word back. The read_timing bench times each amplifier's `sa_done` against the precharge start and the next column over ten reads at 50 MHz. The evaluate bench also ran the case of `eval_clk` parked for 50 us before sleep, entering sleep in each phase of `eval_clk` with VGND at 0.1 VDD: `arm` stayed low until the synchroniser released it and `above` never rose.
 
-`eval_clk` must run while the bank is asleep. Stopped high or low, the detector makes no useful decision, and over 120 us at ff (`make eval_clk_long`) a stop in the high phase left `valid` at 1 while every cell collapsed (see `doc/notes.md`).
+`eval_clk` must run at 1 MHz while the bank is asleep. Stopped high or low, the detector makes no useful decision, and over 120 us at ff (`make eval_clk_long`) a stop in the high phase left `valid` at 1 while every cell collapsed (see `doc/notes.md`). A slower clock does not keep the margin either: the first decision comes 2.5 periods after sleep, and at ff and 70 C with a 33.1 us period the model first decides 82.75 us after sleep with VGND at 1458.7 mV, 3.7 mV short of the flip level of the worst ff sample, where the margin row asks for 100 mV (`doc/records/slow_eval.csv`).
 
 ## Power
 
-The detector spends most of the energy of a gated bank, so gating pays only where the bank leaks. The power bench runs the bank, the detector and the logic on supplies of their own, from a stored checkerboard, with sleep sampled just after a rising edge of `eval_clk` (same run as above).
+Gated retention is a guard for a window, not a way to save power while the data is kept. The detector draws about 1.8 uA while it evaluates once per microsecond, hundreds of times the awake bank's leakage at tt, and the break-even sleep time lies after the trip at every corner (datasheet, from `make model_records`). Gating pays only after `valid` has fallen, as a power-down that gives up the data. A drowsy retention mode that holds the data at a saving is planned and not built yet.
+
+The power bench runs the bank, the detector and the logic on supplies of their own at a gmin of 1e-15 S, from a stored checkerboard, with sleep sampled just after a rising edge of `eval_clk` (same run as above).
 
 | Figure | tt | ff |
 |---|---|---|
-| bank awake, footer on, clk parked | 6.6 nA | 537 nA |
-| detector energy per evaluation | 3.13 pJ | 4.18 pJ |
-| detector disarmed while the bank is awake | 0.23 nA | 0.32 nA |
-| trip after the sleep edge | none in 11 us (VGND 4 mV) | 36.5 us |
-| gated bank and detector | 1747 nA, evaluating | 204 nA, once the evaluations stopped |
-| saving against the bank awake | -26242% | 62.0% |
-| break-even sleep time | never while evaluating | 231 us |
-| logic cells, reported beside | 196 nA | 165 nA |
+| bank awake, footer on, clk parked | 3.95 nA | 534 nA |
+| detector energy per evaluation | 3.16 pJ | 4.21 pJ |
+| detector disarmed while the bank is awake | 0.004 nA | 0.058 nA |
+| trip after the sleep edge | none in 11 us (VGND 2.9 mV) | 37.5 us |
+| gated bank and detector, at the end of the run | 1756 nA, still evaluating | 192 nA, the evaluations stopped after the trip |
+| gated bank alone, at the end of the run | 3.55 nA | 190 nA, VGND at 1.12 V and rising to saturation |
+| saving against the bank awake | -44407% | 64.1% |
+| break-even sleep time | never while evaluating | 233 us, after the trip |
+| logic cells, reported beside | 195 nA | 170 nA |
 
-At tt the bank leaks 6.6 nA, and a detector that evaluates once per microsecond draws 260 times as much, so gating a typical die costs power until VGND reaches the trip. The logic cells, now with the trim search's flip-flops, draw thirty times the bank's leakage there. At ff the VGND reservoir delays the trip to 36.5 us after gating, so the bank saves 62% of its leakage once the evaluations stop and gating pays after 231 us. The shorter ladder unit raised the energy per evaluation by about 6% (2.96 and 3.94 pJ in the CI run of 2d84f2e). The model gives the break-even time at every corner and the longest `eval_clk` period that still keeps the margin against temperature (datasheet, from `make model_records`). Its bank currents run with a gmin of 1e-15 S, and the awake bank at tt there draws 3.93 nA, against the 6.6 nA above, which keep the kit's default gmin (see `doc/notes.md`).
+At tt the bank leaks 3.95 nA and the evaluating detector draws about 440 times as much, so gating a typical die costs power until VGND reaches the trip, milliseconds later. The logic cells draw fifty times the bank's leakage there. At ff the VGND reservoir delays the trip to 37.5 us after gating, and the bank saves 64% of its leakage once the evaluations stop, so gating pays after 233 us, long after the data was given up. The break-even time at every corner comes from the model (datasheet).
 
 ## Detector operation
 
-The detector evaluates once per period of `eval_clk` while the bank is asleep. `sleep` and `test` reach the `eval_clk` domain through two flops, so the detector arms at the second rising edge of `eval_clk` after the clk edge that samples `sleep`, and the first decision comes at most 2.5 us after that edge. The retention margin counts one period of VGND rise between the tap crossing and the decision that sees it, which holds as long as VGND crosses no earlier than one period before the first decision. A reservoir of about 12 pF of NMOS gate on VGND keeps every crossing well after the first decision (the power bench at ff saw the trip 36.5 us after sleep), and it holds the rise in one period from the trip to 29 mV at fs. In each period the header feeds the ladder for the high phase and the comparator decides at the falling edge. Once `above` is set while asleep, `power` and `fire` stay low until wake, because `valid` is already clear.
+The detector evaluates once per period of `eval_clk` while the bank is asleep. `sleep` and `test` reach the `eval_clk` domain through two flops, so the detector arms at the second rising edge of `eval_clk` after the clk edge that samples `sleep`, and the first decision comes at most 2.5 us after that edge. The retention margin counts one period of VGND rise between the tap crossing and the decision that sees it, which holds as long as VGND crosses no earlier than one period before the first decision. A reservoir of about 12 pF of NMOS gate on VGND keeps every crossing well after the first decision (the power bench at ff saw the trip 37.5 us after sleep), and it holds the rise in one period from the trip to 29 mV at fs. `eval_clk` must therefore stay at 1 MHz: at a longer period the first decision comes later after sleep than the crossing. In each period the header feeds the ladder for the high phase and the comparator decides at the falling edge. Once `above` is set while asleep, `power` and `fire` stay low until wake, because `valid` is already clear.
 
 In test mode the tester holds the sense pin at 0.90 V at 1.80 V and 27 C, and the logic runs a successive-approximation search over `select`, one trial per period of `eval_clk`, most significant bit first. Each trial's bit is kept when `above` reads 1 at the next rising edge, and `above` is cleared in every high phase, so that each trial starts clear. One more ladder unit is switched in, which lowers every tap by 0.4 to 0.6 of a step, so the search, which keeps the highest tap below the forced pin, lands on the tap nearest to 0.50 VDD. `done` rises at the sixth rising edge of `eval_clk` after the one that arms the detector, at most 7 periods after `test` rises, and `code` holds the result. Outside test mode `select` is `trim`.
 
-The trim bench first runs the logic's search on transistors, the synthesised cells driving the extracted detector with the pin forced through the tester's 1 kOhm, and fails if `done` does not rise on time. It then reads the trip from two slow rising ramps on the sense pin in use, with the code held. A coarse ramp of 0.006 VDD per period finds the trip, and a fine ramp of 0.0005 VDD per period around it gives the figure, taken midway between the sense level at the last decision that read low and at the first that read high. The step between those two decisions is printed as `trim.resolution_vdd`. The detector benches are driven from the synthesised logic cells that make `power`, `fire`, `arm`, `shift` and `select`, and the sense node carries a MIM capacitor that stands for the bank's VGND capacitance (the `vgnd_load` row keeps the bank's own capacitance above it). They run at a reltol of 1e-5, chosen by the convergence run in `doc/notes.md`.
+The trim bench first runs the logic's search on transistors, the synthesised cells driving the extracted detector with the pin forced through the tester's 1 kOhm, and fails if `done` does not rise on time. It then reads the trip from two slow rising ramps on the sense pin in use, with the code held. A coarse ramp of 0.004 VDD per period over 0.036 VDD around the trip that the search predicts finds the trip, and a fine ramp of 0.0005 VDD per period over the coarse bracket and 0.001 VDD either side gives the figure, taken midway between the sense level at the last decision that read low and at the first that read high. A ramp that misses its trip is run again over a wider window, and `trim.ramps_again` counts those. The step between those two decisions is printed as `trim.resolution_vdd`. The detector benches are driven from the synthesised logic cells that make `power`, `fire`, `arm`, `shift` and `select` (outside test mode without the search's registers, which then sit in reset), and the sense node carries a MIM capacitor that stands for the bank's VGND capacitance (the `vgnd_load` row keeps the bank's own capacitance above it). They run at a reltol of 1e-5, chosen by the convergence run in `doc/notes.md`.
 
 ## Detector layout
 
@@ -139,9 +136,9 @@ The plot is drawn from the built GDS by `scripts/plot_layout.py`.
 | en, we | input | 1 | access and write enable, sampled at the rising edge of clk |
 | addr | input | 6 | word address, [5:2] row, [1:0] column |
 | wdata, rdata | input, output | 4 | data; read data is valid before the rising edge that ends the read cycle |
-| sleep | input | 1 | 1 turns the footer off, sampled at the rising edge of clk. The footer turns on after the edge that samples it low, and an access presented at that edge is dropped. The first access may come at the next rising edge |
+| sleep | input | 1 | 1 turns the footer off, sampled at the rising edge of clk. An access presented at the edge that samples it high is dropped, so the last access comes one edge earlier. The footer turns on after the edge that samples it low, and an access presented at that edge is dropped too. The first access may come at the next rising edge |
 | validate | input | 1 | sampled at clk; sets `valid` once the whole bank has been written |
-| eval_clk | input | 1 | evaluation clock, 1 MHz, 50% duty; must run while asleep and in test mode, parked low otherwise |
+| eval_clk | input | 1 | evaluation clock, 1 MHz, 50% duty; must run at 1 MHz while asleep and in test mode, parked low otherwise |
 | valid | output | 1 | set by `validate`, cleared by reset or by a trip |
 | trim | input | 5 | trim code from production test |
 | test | input | 1 | test mode: footer off, the test-mode ladder unit switched in, evaluations armed with `above` cleared in every high phase of `eval_clk`, and the trim search run on `select` |
@@ -163,12 +160,25 @@ The project needs the SKY130 kit under `$PDK_ROOT`, ngspice, Magic, Yosys with `
 | `make signoff` | `signoff run` on `signoff/bomret.toml` (every bench at every corner) and on `signoff/detector.toml` (the drawn detector alone) |
 | `make convergence` | the trim bench at ss over its samples at the detector benches' reltol and at one ten times tighter |
 | `make crossings` | each block's shortest bench at the six corner crossings outside CI, with a table of every figure against its row |
-| `make long_hold` | the margin bench at tt and ff with every level held 1 ms instead of 10 us |
+| `make long_hold` | the margin bench at tt and ff with every level held 1 ms |
 | `make eval_clk_long` | the eval_clk_stopped bench at ff with 120 us asleep |
-| `make model_records` | the model bench at every corner and at 0, 27 and 70 C, then the retention window, the longest `eval_clk` period and the break-even sleep time through the model, into `doc/records/` |
+| `make model_records` | the model bench at every corner and at 0, 27 and 70 C, then the retention window and the break-even sleep time through the model, and the first decision with a slow `eval_clk` at ff and 70 C, into `doc/records/` |
 | `make datasheet RUN=...` | the datasheet's table of rows from `build/signoff/bomret`, named by `RUN`; `scripts/plot_datasheet.py` draws its plots from the same run and the records |
 
-CI runs `.ci/run`, which installs what it needs, runs `make test` and then `signoff run` on each configuration in `signoff/`.
+CI runs `.ci/run`, which installs what it needs, runs `make test` and then `signoff run` on each configuration in `signoff/`. A sampler (`scripts/ci_costs.py`) runs beside it and prints, at the end, the CPU minutes, wall time and peak memory of every bench and the machine's peak memory. Every ngspice run also books its CPU seconds and peak memory in `costs.txt` of its run folder.
+
+## CI
+
+The macro's own key figures beside its rows are CI's wall time and peak memory, against an aim of 30 minutes and a ceiling of 19 GB on eight cores. A whole-circuit simulation holds about 2.3 GB (2.5 GB where it carries the whole logic), and sign-off runs eight benches at once, some of which start two simulations. Every simulation therefore takes one of eight CPU slots and a whole-circuit one also one of five whole-circuit slots, lock files under `build/slots/` (`python/bomret/run.py`).
+
+| Figure | Value | Run |
+|---|---|---|
+| wall time | @@WALL@@ | CI run of d52bdea |
+| CPU time | @@CPU@@ | CI run of d52bdea |
+| peak memory in use on the machine | @@PEAK@@ | CI run of d52bdea, sampler |
+| longest single simulation | @@LONGEST@@ | CI run of d52bdea |
+
+CI misses its 30-minute aim. About two thirds of its CPU go into the retention, trim and margin benches, which keep every corner and sample, and the whole-circuit simulations of the retention, sense_ramp, stopped-clock, power and read-timing benches need about @@WHOLE@@ CPU minutes that at most five at once can share. The measured table and the levers that were tried are in `doc/notes.md` (section CI budget).
 
 ## Layout of the repository
 
@@ -179,10 +189,10 @@ CI runs `.ci/run`, which installs what it needs, runs `make test` and then `sign
 | `rtl/` | the logic in SystemVerilog |
 | `model/` | the real-number model of VGND and the detector, and its testbenches for the model bench and the records |
 | `flow/` | the script, configuration and constraints that take the logic through the stock OpenROAD flow |
-| `scripts/` | synthesis and conversion of the logic to SPICE netlists of kit cells (the whole logic and the cone that drives the detector), the model records, the trip spread table, and the datasheet's table and plots |
+| `scripts/` | synthesis and conversion of the logic to SPICE netlists of kit cells (the whole logic, the cone that drives the detector, and both with `test` held low), the model records, the trip spread table, the datasheet's table and plots, and the CI sampler |
 | `benches/` | ngspice decks and command benches for every row |
-| `python/bomret/` | deck writers and measurement code used by the benches (trip extractor, kick, flip finder, noise and charge arithmetic) |
+| `python/bomret/` | deck writers and measurement code used by the benches (trip extractor, kick, flip finder, noise and charge arithmetic), and the runner that gives each simulation its slot |
 | `tests/` | unit tests, the logic testbench, the cases they read, and the planted faults (`tests/faults/`, patches that sign-off applies to a copy) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `crossings/` | the configuration and script of the crossing runs, and the configuration of the long holds |
-| `doc/` | the datasheet, design notes, the design review, the model records and the plots |
+| `doc/` | the datasheet, design notes, the design review, the model records, the records of the trip_delay attempts and the plots |

@@ -4,7 +4,7 @@ bomret is a 256-bit SRAM bank for SKY130 microcontrollers, read and written as 6
 
 The detector trips at 0.50 VDD plus or minus 0.03 VDD after production trim, over 1.62 to 1.98 V and 0 to 70 C. The trim code is found by a successive-approximation search in the macro's own logic, once, at 1.80 V and 27 C, and held by the chip.
 
-Every figure below names its source: the schematic bank and logic, the extracted detector, or the real-number model. Figures come from the CI run of 4a644bd (`.ci/run` on a clean clone, 2026-12-25) unless a row says otherwise.
+Every figure below names its source: the schematic bank and logic, the extracted detector, or the real-number model. Figures come from the CI run of d52bdea (`.ci/run` on a clean clone, 2026-12-26) unless a row says otherwise.
 
 ## Block diagram
 
@@ -38,9 +38,9 @@ Every figure below names its source: the schematic bank and logic, the extracted
 | addr | input | 6 | word address, [5:2] row, [1:0] column |
 | wdata | input | 4 | write data, sampled with `addr` |
 | rdata | output | 4 | read data, valid before the rising edge that ends the read cycle, held until the next read |
-| sleep | input | 1 | 1 turns the footer off, sampled at the rising edge of clk |
+| sleep | input | 1 | 1 turns the footer off, sampled at the rising edge of clk; an access presented at the edge that samples it high or low is dropped |
 | validate | input | 1 | sampled at clk; sets `valid` |
-| eval_clk | input | 1 | evaluation clock, 1 MHz, 50% duty; must run while asleep and in test mode, parked low otherwise |
+| eval_clk | input | 1 | evaluation clock, 1 MHz, 50% duty; must run at 1 MHz while asleep and in test mode, parked low otherwise |
 | valid | output | 1 | set by `validate`, cleared by reset or by a trip |
 | trim | input | 5 | trim code from production test, held by the chip |
 | test | input | 1 | test mode: footer off, trim search on the forced sense pin |
@@ -68,11 +68,11 @@ The corners used throughout are tt (1.80 V, 27 C), ss (1.62 V, 0 C, resistors an
 1. Release `rst_n`. `valid` reads 0.
 2. Write all 64 words at up to 50 MHz, with `en` and `we` set at each rising edge of clk.
 3. Assert `validate` for one clk cycle. `valid` rises at the next rising edge.
-4. To sleep, set `sleep` at a rising edge of clk. The footer turns off, the wordlines are held low and the precharge stays on. clk may then be parked. `eval_clk` must keep running.
+4. To sleep, set `sleep` at a rising edge of clk. An access presented at that edge is dropped, so the last access must come at the edge before it. The footer turns off, the wordlines are held low and the precharge stays on. clk may then be parked. `eval_clk` must keep running at 1 MHz.
 5. The detector arms at the second rising edge of `eval_clk` after the clk edge that sampled `sleep`, and makes its first decision at the falling edge half a period later, so within 2.5 us. From then on it decides once per period.
 6. To wake, clear `sleep` at a rising edge of clk. The footer turns on after that edge, and an access presented at the same edge is dropped. The first access may come at the next rising edge. Read `valid`: at 1 the contents are intact, at 0 the bank must be refilled and validated again.
 
-Once `valid` falls while the bank is asleep, the detector stops evaluating until the bank wakes, because nothing is left to guard. A trip is seen at most one period of `eval_clk` plus the decision (up to 14.1 ns at ss on the extracted detector) after VGND crosses the tap.
+Once `valid` falls while the bank is asleep, the detector stops evaluating until the bank wakes, because nothing is left to guard. A trip is seen at most one period of `eval_clk` plus the decision (up to 14.3 ns at ss on the extracted detector) after VGND crosses the tap.
 
 ## Timing
 
@@ -83,7 +83,7 @@ Once `valid` falls while the bank is asleep, the detector stops evaluating until
 | wake, VGND from 0.55 VDD to below 50 mV after the footer turns on | 1.36 ns (limit 20) | ss | schematic, wake bench |
 | first access after wake | next rising edge of clk after the one that samples `sleep` low | all | schematic, sense_ramp bench (first_access row) |
 | detector armed after sleep | second rising edge of `eval_clk` | all | logic bench |
-| trip to `valid` low | one `eval_clk` period plus 14.1 ns at worst | all | extracted detector, trim bench |
+| trip to `valid` low | one `eval_clk` period plus 14.3 ns at worst | all | extracted detector, trim bench |
 | trim search, `test` rising to `done` | at most 7 periods of `eval_clk` | | logic bench |
 
 ## Specification
@@ -121,43 +121,44 @@ The retention window is the time from sleep until `valid` falls, with VGND start
 | sf | 1.62 V | never (VGND settles at 554 mV) | never (777 mV) | 8.50 ms |
 | fs | 1.62 V | 696 us | 125 us | 15.5 us |
 
-The trip is taken as the trimmed tap plus the offset that the search found at 1.80 V and 27 C, at every temperature. At ff and 70 C the model's 35.4 us compares with 36.5 us from the transistors in the power bench, and at fs and 70 C its 15.5 us with the 15.5 us after which `valid` fell in the retention bench, both in the CI run of 4a644bd. Where VGND settles below the trip, `valid` stays at 1 for the whole sleep and the cells keep their data, since VGND then stays far from the flip level.
+This window is what gated retention guards: within it the data is kept and `valid` reads 1, and after it the data is given up. The trip is taken as the trimmed tap plus the offset that the search found at 1.80 V and 27 C, at every temperature. At ff and 70 C the model's 35.4 us compares with 37.5 us from the transistors in the power bench, and at fs and 70 C its 15.5 us with 16.5 to 18.5 us in the retention bench, both in the CI run of d52bdea, where the nominal die holds code 16. Where VGND settles below the trip, `valid` stays at 1 for the whole sleep and the cells keep their data, since VGND then stays far from the flip level.
 
-![Retention window and longest evaluation period against temperature](retention.png)
+![Retention window against temperature](retention.png)
 
 ## Power
 
+Gated retention is a guard for a window, not a way to save power while the data is kept. Until the trip the detector evaluates once per microsecond and draws far more than the leakage that the footer removes, at every corner, and the evaluations stop only once `valid` has fallen. Gating therefore pays only as a power-down that gives up the data. A drowsy retention mode, which is to hold the data at a saving, is not built yet.
+
 | Figure | tt | ff | Source |
 |---|---|---|---|
-| bank awake, footer on, clk parked | 6.6 nA | 537 nA | schematic, power bench |
-| bank gated | 6.2 nA (evaluating, VGND still near 0) | 202 nA (after the trip) | schematic, power bench |
-| detector mean current, one evaluation per microsecond | 1.75 uA | | extracted detector, evaluate bench |
-| detector energy per evaluation | 3.13 pJ | 4.18 pJ | extracted detector, power bench |
+| bank awake, footer on, clk parked | 3.95 nA | 534 nA | schematic, power bench |
+| bank gated, at the end of the run | 3.55 nA (11 us asleep, evaluating, VGND 2.9 mV) | 190 nA (46 us asleep, after the trip at 37.5 us, VGND 1.12 V) | schematic, power bench |
+| detector mean current, one evaluation per microsecond | 1.77 uA | | extracted detector, evaluate bench |
+| detector energy per evaluation | 3.16 pJ | 4.21 pJ | extracted detector, power bench |
 | detector standby, `eval_clk` parked | | 0.66 nW | extracted detector, standby bench |
 
-The detector spends most of the energy of a gated bank. At tt the bank leaks a few nanoamperes, and a detector that evaluates once per microsecond draws about 260 times as much, so gating a typical die costs power until VGND reaches the trip and the evaluations stop. Gating pays where the bank leaks, at high temperature and fast process. The break-even sleep time is the time after which the gated bank and the detector have drawn less charge than the bank would have drawn awake.
+The power bench runs the bank at a gmin of 1e-15 S. The break-even sleep time is the time after which the gated bank and the detector have drawn less charge than the bank would have drawn awake. It lies after the trip at every corner:
 
-| Corner | Bank awake | Bank gated, at the trip | Energy per evaluation | Trip | Break-even |
+| Corner | Bank awake | Bank gated, at saturation after the trip | Energy per evaluation | Trip after sleep | Break-even |
 |---|---|---|---|---|---|
-| tt, 27 C | 3.93 nA | 0.16 nA | 3.13 pJ | 4.16 ms | 1.9 s |
-| ss, 0 C | 0.19 nA | 0.016 nA | 2.54 pJ | 638 ms | 1.6 h |
-| ff, 70 C | 529 nA | 23 nA | 4.18 pJ | 35.4 us | 182 us |
-| sf, 70 C | 7.8 nA | 1.3 nA | 2.54 pJ | 8.50 ms | 2.1 s |
-| fs, 70 C | 672 nA | 13 nA | 2.54 pJ | 15.5 us | 54 us |
+| tt, 27 C | 3.93 nA | 0.16 nA | 3.16 pJ | 4.16 ms | 1.9 s |
+| ss, 0 C | 0.19 nA | 0.016 nA | 2.56 pJ | 638 ms | 1.6 h |
+| ff, 70 C | 529 nA | 23 nA | 4.21 pJ | 35.4 us | 183 us |
+| sf, 70 C | 7.8 nA | 1.3 nA | 2.56 pJ | 8.50 ms | 2.1 s |
+| fs, 70 C | 672 nA | 13 nA | 2.56 pJ | 15.5 us | 55 us |
 
-The bank currents here come from the model bench, which runs the bank with a gmin of 1e-15 S. The power bench keeps the kit's default of 1e-12 S, which adds about 2.7 nA to the awake bank at tt (6.6 nA there). The energy per evaluation comes from the power bench of the CI run of 4a644bd at tt and ff, and at ss, sf and fs is tt's scaled by the square of the supply. The currents, trips and break-even times are from `make model_records` on the tree committed as 4a644bd.
+The bank currents and trips come from the model bench, which also runs the bank at a gmin of 1e-15 S, through `make model_records` on the tree of 68292cb (`doc/records/breakeven.csv`). The gated current is the one at VGND's saturation, reached long after the trip. The energy per evaluation comes from the power bench of the CI run of d52bdea at tt and ff, and at ss, sf and fs is tt's scaled by the square of the supply.
 
-A chip that knows its temperature can slow `eval_clk` when it is cool. The longest period that still keeps the retention margin of 100 mV is given below, from the model's VGND rise over one period from the trip. It uses the flip level of each corner at that corner's own temperature at every temperature.
+## Evaluation clock
 
-| Corner | Flip level | Trip | 0 C | 27 C | 70 C |
-|---|---|---|---|---|---|
-| tt | above 1790 mV | 906 mV | any | any | any |
-| ss | above 1610 mV | 806 mV | any | any | any |
-| ff | 1459 mV | 996 mV | 3.2 ms | 407 us | 33 us |
-| sf | above 1610 mV | 815 mV | any | any | any |
-| fs | 978 mV | 815 mV | 119 us | 20 us | 2.3 us |
+`eval_clk` must run at 1 MHz while the bank sleeps. The detector arms at the second rising edge of `eval_clk` after the edge that samples `sleep` and first decides half a period later, so a slower clock delays the first decision to 2.5 periods after sleep as well as spacing the decisions out. A slower clock costs more as well, because `power` follows the whole high phase. The logic's RTL around the model at ff and 70 C, with sleep sampled 1 ns after a rising edge of `eval_clk` (`doc/records/slow_eval.csv`), shows the hazard:
 
-"any" means that VGND settles below the flip level less the margin, so the period is not bound by retention (the flip level there is a lower bound, since no wake up to VDD minus 10 mV lost a cell). Flip levels and trips are the worst of five samples in the margin bench of the CI run of 4a644bd, at each corner's own temperature. The specified 1 us period is needed at fs and 70 C only, where the longest is 2.3 us.
+| Period | First decision after sleep | VGND there | `valid` falls |
+|---|---|---|---|
+| 1 us | 2.50 us | 196 mV | 35.5 us after sleep |
+| 33.1 us | 82.75 us | 1458.7 mV | 82.75 us, at the first decision |
+
+At 33.1 us VGND is 3.7 mV short of the flip level of the worst ff sample (1462.4 mV) when the detector first looks, where the retention margin asks for 100 mV.
 
 ## Trim procedure
 
@@ -178,13 +179,13 @@ The test-mode unit lowers every tap by 0.4 to 0.6 of a step, so the search, whic
 
 ## Known limits
 
-- The decision at the trip takes up to 14.1 ns at ss on the extracted detector, so a trip is seen up to 1014 ns after VGND crosses the tap, against the 1010 ns that the retention margin's budget allows. The extra few nanoseconds add under 0.1 mV of VGND rise at the fastest corner. Three redesigns of the comparator's loads and clock driver did not close it (see the design notes).
-- The search lands on the tap nearest to 0.50 VDD at 1.80 V and 27 C, but the comparator's offset moves between that condition and use. In the CI run of 4a644bd the trimmed trip spread was 0.0016 to 0.0024 VDD (one sigma) at tt, ff and fs and 0.0029 to 0.0031 at sf and ss, where some dies trimmed one step low (worst 0.4905 VDD). It stays well inside 0.47 to 0.53 VDD.
-- At tt, ss and sf no cell flipped with VGND held up to VDD minus 10 mV and woken, so the retention margin there is a lower bound.
-- Gating saves power only where the bank leaks more than the detector draws. On a typical die at room temperature the detector's evaluations cost more than the leakage they save until the trip, and the break-even sleep time is over a second.
-- The trip's temperature drift after trim is not modelled: the records keep the offset found at 1.80 V and 27 C at every temperature, while the trim bench shows the trimmed trip within 0.0095 VDD of 0.50 VDD over every corner and sample.
+- The decision at the trip takes up to 14.3 ns at ss on the extracted detector, so a trip is seen up to 1014.3 ns after VGND crosses the tap, against the 1010 ns that the retention margin's budget allows. The extra few nanoseconds add under 0.1 mV of VGND rise at the fastest corner. Three redesigns of the comparator's loads and clock driver did not close it (`doc/attempts/`).
+- The search lands on the tap nearest to 0.50 VDD at 1.80 V and 27 C, but the comparator's decisions in test mode and in use differ on some dies, so they trim one step low, at tt as well as at the other corners. In the CI run of d52bdea the trimmed trip lay within 0.4903 to 0.5017 VDD over every corner and sample, well inside 0.47 to 0.53 VDD.
+- At tt, ss and sf no cell flipped with VGND held at VDD minus 10 mV and woken, so the retention margin there is a lower bound.
+- Gated retention costs power while it guards the data, at every corner (see Power).
+- The trip's temperature drift after trim is not modelled: the records keep the offset found at 1.80 V and 27 C at every temperature, while the trim bench shows the trimmed trip within 0.0097 VDD of 0.50 VDD over every corner and sample.
 - The comparator noise is an estimate from `.noise` (ngspice has no periodic noise analysis): 0.0013 to 0.0016 VDD at 3 sigma on the schematic detector.
-- `valid` is not guarded while `eval_clk` is stopped.
+- `valid` is not guarded while `eval_clk` is stopped or slowed.
 - The sense pin carries the bank's VGND and its 12 pF reservoir, and must be left open in use. A load on it moves the retention window.
 
 ## Plots

@@ -24,10 +24,12 @@ Each entry gives what failed, why, and what was changed.
 - **Periphery leakage at ff.** With 0.15 um PMOS in the periphery the gated bank drew 68% of its ungated current at ff, 70 C. The periphery PMOS are now 0.18 um long (0.67 against 32 nA/um), which brought the ratio to about 5%.
 - **Retention margin at fs.** At fs (1.62 V, 70 C) VGND rose 0.256 V in one evaluation period from the trip, with about 1.2 pF on VGND, and the margin missed by up to 64.8 mV over 5 samples. VGND now carries a reservoir of ten 40/4 NMOS gates, about 12 pF above threshold, which cuts the rise to 28 to 30 mV there. The margin at fs, judged by wake, is 143.7 to 172.5 mV over the same 5 samples (`signoff sim signoff/bomret.toml margin --corner fs --samples 5` on the circuit of 5fe7449). Half that reservoir gave 120.6 to 149.4 mV. The wake at ss went from 0.50 to 1.36 ns.
 - **Gated current from operating points.** At ff the gated operating point left every cell at its metastable point, with q and qb within a few nanovolts at 1.979 V, and the sign check still counted no errors. Both currents now come from transients started from the stored checkerboard. A cell whose nodes end within 10 mV counts as lost, and at ff all 256 are, because VGND settles near 1.716 V, above the flip level. The ratio is printed only when the current moved by less than 0.2% between the last two 8 us windows.
-- **Retention bench over its time limit in CI.** The chip's wake clock was a 50 MHz pulse source whose breakpoints every 10 ns ran through the whole 40 us of gating, and a retention run took 46 to 51 minutes here and more than its 60 minutes on the CI machine. The wake clock is now a function of time (a steep tanh of a sine), which sets no breakpoints, A run at tt took 33 minutes here beside four other simulations, and the bench is allowed 90. A step bound of 50 ns through gating was tried as well. The detector's `power` and `fire` then alternated by 20 mV from one time point to the next, and at tt and fs `valid` fell in the second gated interval (3.98 and 2.60 us after sleep) with VGND at 11 and 165 mV. Those runs had the schematic detector without its wire estimates, and the runs at 10 and 20 ns that kept `valid` had the extracted one, so the cause was not separated. The bound stays 10 ns, where no false trip was seen.
+- **Retention bench over its time limit in CI.** The chip's wake clock was a 50 MHz pulse source whose breakpoints every 10 ns ran through the whole 40 us of gating, and a retention run took 46 to 51 minutes here and more than its 60 minutes on the CI machine. The wake clock is now a function of time (a steep tanh of a sine), which sets no breakpoints. A step bound of 50 ns through gating was tried as well. The detector's `power` and `fire` then alternated by 20 mV from one time point to the next, and at tt and fs `valid` fell in the second gated interval (3.98 and 2.60 us after sleep) with VGND at 11 and 165 mV. Those runs had the schematic detector without its wire estimates. The 50 ns bound was tried again on the extracted detector, to save CI time. At fs every figure of the checkerboard run stayed as at 10 ns (trip at 16.5024 us, 0 bit errors), but at tt `valid` fell 3.76 us into gating with VGND at 4.5 mV. So the extracted detector trips falsely under that bound too, and the bound stays 10 ns.
 - **Trip offset from the comparator clock wire.** In the first drawn detector the comparator clock `fire_d` ran beside `outn` for about 55 um on met3, which coupled 5.7 fF into `outn` against 1.9 fF into `outp`. Each firing pushed both outputs about 0.3 V above the supply, the untrimmed trip at tt moved from 0.501 to 0.5215 VDD, and the search landed on code 13 instead of 16. The clock now runs at least 2 um from both outputs, the two output tracks swap order so that each sees the clock alike (1.86 and 1.85 fF), and the drivers are mirrored to face the comparator, which shortened both outputs to about 13 fF. A nominal die at tt then trimmed to code 16 with the trip at 0.49996 VDD (`signoff sim signoff/bomret.toml trim --corner tt --samples 0` on the circuit of 02cde74).
 - **Ladder settling after extraction.** The first ladder was one row with the two halves alternating slot by slot, so every unit sat beside one at a very different voltage, and its 64 taps reached the trees through a channel of 64 met3 tracks. Extracted, the coupling between the halves was 189 fF and the fixed node at ss was still 0.0052 VDD short of its settled value at the decision (0.002 allowed). Dropping the couplings between ladder nodes from the netlist halved that error. The ladder is now four rows in ABBA order of halves with a guard ring between rows (1.1 fF between the halves), and its taps land over the tree inputs. The error was then 0.0026 VDD at ss in the CI run of 2d84f2e, still over the row. The fixed node settles as one pole of about 91 ns there (the ladder's source resistance on the 0.25 pF filter), and the filter cannot shrink, because the kick is at its limit. Every ladder unit and the test-mode unit are now 4.3 um long instead of 4.8, which cuts a unit from 6249 to 5708 Ohm at ss and 0 C, and the error at ss fell to 0.00159 VDD, at fs to 0.00054 and at sf to 0.00058 (`signoff sim signoff/bomret.toml tap_settling --samples 0` at each corner, in a copy of the tree with the change). The mean current at tt rose from 1.66 to 1.75 uA, and the shorting switch of the test-mode unit reads 0.0392 of a unit at sf and 0 C against 0.05.
 - **Kick through the input-pair dummies.** The first drawn comparator made each half of its input pair one four-finger device whose end dummies had their gates tied to the pair's drains, so the dummy beside the fixed node's fingers carried `xp` next to the input gate, about 1 fF of coupling. Extracted, the kick at tt was 0.0060 VDD against 0.005 allowed (the schematic kicked at most 0.0035 VDD over every corner and sample in the CI run of 0e977b0). The dummies are now separate devices with every terminal on vss, which halved that coupling, and the kick over every corner and sample is 0.0026 to 0.0049 VDD in the CI run of 2d84f2e.
+- **Device bypass froze the held cells.** ngspice's `bypass` option skips a device's evaluation while its terminal voltages move less than the tolerances, which cut a whole-circuit run by 15 to 20%. In the margin bench it also froze the slow leakage that discharges a held cell's high node. A nominal die at fs then restored every cell after 20 us at 1.21 and 1.31 V and read its flip level at 1.361 to 1.374 V, where without bypass it lost cells from 1.087 V and read 1.075 to 1.087 V. No bench uses bypass.
+- **Mismatch draws follow the order of the deck.** The detector decks first placed the logic cone ahead of the detector. When the ramps moved to a smaller cone, the detector's draws moved with it, so a sample's ramps and its search simulated different dice (the same tt sample read 0.4852 VDD with the whole cone and 0.5032 VDD with the smaller one, at code 16). The detector is now the first instance of every detector deck, and with it first the two cones read 0.515218 and 0.515217 VDD on that sample.
 - **Wake bench passed a footer that conducts while asleep.** With the footer switch gates tied to the first stage of the footer driver (the planted fault), VGND was already at 0 V before `footer_on` rose, and the wake bench read -1.05 ns, a pass. The bench now searches the VGND fall from the `footer_on` edge on, so such a footer gives no value and fails the row. The wake at ss is unchanged at 1.36 ns.
 
 ## Trip delay on the extracted detector
@@ -47,7 +49,7 @@ None gains the 3 ns that the worst sample needs, and none was kept. With the 4.3
 
 ## Trim search on transistors
 
-The trim bench runs the logic's own search: the synthesised cells of the detector's cone, the extracted detector, the sense pin forced to 0.90 V through the tester's 1 kOhm at 1.80 V and 27 C, and one transient of 6.4 us in which `done` must rise at the sixth rising edge of `eval_clk`. Before the search moved into the logic, the bench drove each trial's code on `trim` from its control loop, one transient a trial. On the nominal die at tt with the same extracted detector, both returned code 16 and the same trimmed trip, 0.50146 VDD (`signoff sim signoff/bomret.toml trim --corner tt --samples 0`, the control-loop search in a copy of the tree at 94385b0, the logic's search on the working tree that followed). No test-mode trial left `above` set into the next high phase.
+The trim bench runs the logic's own search: the synthesised cells of the detector's cone, the extracted detector, the sense pin forced to 0.90 V through the tester's 1 kOhm at 1.80 V and 27 C, and one transient of 6.4 us in which `done` must rise at the sixth rising edge of `eval_clk`. Outside test mode the search's registers sit in reset, so the ramps run on the same cone with `test` held low, where the build ties every net that is then constant to its rail (20 of the 51 cells remain). On a nominal die at tt both cones read the same trip to 0.000001 VDD. Before the search moved into the logic, the bench drove each trial's code on `trim` from its control loop, one transient a trial. On the nominal die at tt with the same extracted detector, both returned code 16 and the same trimmed trip, 0.50146 VDD (`signoff sim signoff/bomret.toml trim --corner tt --samples 0`, the control-loop search in a copy of the tree at 94385b0, the logic's search on the working tree that followed). No test-mode trial left `above` set into the next high phase.
 
 In the CI run of 4a644bd, the first with the logic's search and the 4.3 um ladder unit, the trimmed spread at ss and sf was 0.0031 and 0.0029 VDD (one sigma) with a worst error of -0.0095 VDD, against 0.0016 and 0.0017 in the run of 2d84f2e. The mismatch draws differ between the two runs, since the netlists differ. On ss sample 2, rerun with the search's waveforms saved, the trial at code 14 read VGND below the tap with VGND 30.7 mV above the fixed node at the decision, and the trial at code 13 read it above with 41.6 mV, so the search kept code 13. In use at 1.62 V and 0 C the same die's trip at code 16 sat 0.0098 VDD (16 mV) above its tap, and code 14 would have trimmed it to 0.4998 VDD. Its comparator offset thus differs by at least 9 mV between the search at 1.80 V and 27 C and use at 1.62 V and 0 C. Whether the search's back-to-back trials (each starting from the last one's residue on the filter, where the control-loop search started each trial from a discharged ladder) add to this was not separated. The trimmed trip stays within 0.4905 to 0.5035 VDD over every corner and sample.
 
@@ -55,9 +57,13 @@ In the CI run of 4a644bd, the first with the logic's search and the 4.3 um ladde
 
 The model bench takes every parameter from the bank and the detector at the corner it is given. VGND's rise rate comes from VGND held at six levels (0, 1/16, 1/8, 1/4, 1/2 and 3/4 of the saturation voltage), each for 450 ns, as the current into the held node over the capacitance that a 10 mV lift charges. A free transient of a few hundred nanoseconds was tried first and gave negative rates at ss and 0 C, where VGND moves a few microvolts per microsecond. The saturation voltage comes from an operating point with the footer off, the read latches set by `.ic` and the cells by `.nodeset`. With nodesets alone the latches ended metastable at tt (0 and 27 C) and at ss (27 and 70 C). The cells are collapsed at the saturation voltage at every corner, so their split there is printed and not checked; at every held level and with the footer on, cells and latches are checked, and a fallback to a transient operating point fails the bench.
 
-The bank decks of the model bench run with `gmin=1e-15` and `abstol=1e-15`. With the kit's default gmin of 1e-12 S the bank's currents at cold corners are distorted: at ss and 0 C the gated current read 2.5 nA against 0.19 nA, and the saturation voltage 1.01 V against 1.33 V. At tt and 27 C the awake bank draws 3.93 nA with the smaller gmin, against the 6.6 nA of the power bench, which keeps the kit's default. The power bench and the gated bench were not changed, and their tt currents are high by that much; at ff the difference is under 1%.
+The bank decks of the model bench run with `gmin=1e-15` and `abstol=1e-15`. With the kit's default gmin of 1e-12 S the bank's currents at cold corners are distorted: at ss and 0 C the gated current read 2.5 nA against 0.19 nA, and the saturation voltage 1.01 V against 1.33 V. At tt and 27 C the awake bank draws 3.93 nA with the smaller gmin, against the 6.6 nA of the power bench in the CI run of 4a644bd, which kept the kit's default. The power and gated benches now run at a gmin of 1e-15 S as well.
 
-The records (`make model_records`) run the model bench at every corner and at 0, 27 and 70 C without the search and the 20 us reference, keep the trim offset found at 1.80 V and 27 C at every temperature, and integrate the model with steps that lengthen while VGND moves less than 1 mV a step. The ff crossing at 70 C comes out at 35.4 us, against 36.5 us in the power bench of the CI run of 2d84f2e, and the fs crossing at 15.5 us, where the retention bench saw `valid` fall at 15.8 us.
+The footer fault (its switch gates tied to the first stage of the driver) was run through the model bench once, at tt and 70 C, in a copy of the tree at 68292cb with the patch applied. The bench stopped at its first check: with the footer on only while asleep, every cell of the awake bank collapsed (split 0.0000 V). With that check and the two after it turned into messages in the copy, the bench went on and every parameter moved: vsat from 1545.6 mV to 0.0017 mV, r_footer from 30.5 to 3027 Ohm, c_vgnd from 13.19 to 96 pF and the rise rate at VGND 0 from 10690 to 43.6 V/s (the clean values from `make model_records` on the same tree). The model_agreement row then read 0.026%, a pass, because the model and the transistors both kept VGND at 0 V. So the fault moves every parameter of the model, and the bench's own checks, not the agreement row, catch it.
+
+The records (`make model_records`) run the model bench at every corner and at 0, 27 and 70 C without the search and the 20 us reference, keep the trim offset found at 1.80 V and 27 C at every temperature, and integrate the model with steps that lengthen while VGND moves less than 1 mV a step. The ff crossing at 70 C comes out at 35.4 us, against 36.5 us in the power bench of the CI run of 2d84f2e, and the fs crossing at 15.5 us, where the retention bench saw `valid` fall at 15.8 us with code 15 and at 16.5 us with code 16.
+
+A slower `eval_clk` does not keep the margin. The records also run the logic's RTL around the model at ff and 70 C with sleep sampled 1 ns after a rising edge of `eval_clk` (`slow_eval.csv`). At the specified 1 us the first decision comes 2.50 us after sleep with VGND at 196 mV. At 33.1 us, the longest period that the datasheet of 4a644bd gave for ff at 70 C, the detector arms at the second rising edge (66.2 us) and first decides at 82.75 us, with VGND at 1458.7 mV against a flip level of 1459.4 mV, and `valid` is still 1 there. That table counted one period of rise from the trip and left out the 2.5 periods before the first decision. It is withdrawn, and gated retention keeps `eval_clk` at 1 MHz.
 
 ## Logic flow
 
@@ -65,7 +71,11 @@ The flow (`flow/run.sh`) runs the stock OpenROAD flow on `rtl/bomret_logic.sv` t
 
 ## Cell flip level
 
-A cell has flipped when a wake does not restore it. The margin bench forces VGND through a relay to a level, holds it for 10 us with the footer off, opens the relay, turns the footer on, and reads every cell 50 ns later. A cell whose nodes are not at least VDD/2 apart the right way round is lost. The flip level is the lowest held level after which any cell is lost, in either the checkerboard or its inverse. Five coarse levels run from the trimmed trip up to VDD minus 10 mV, and five fine levels split the lowest coarse step that lost a cell. The figure is taken midway between the lowest lost level and the next level below it, and half that gap is printed as `flip_resolution_mv`. Where no wake up to VDD minus 10 mV lost a cell, that level is reported as a lower bound with `flip_found = 0`.
+A cell has flipped when a wake does not restore it. The margin bench forces VGND through a relay to a level, holds it with the footer off (100 us at ff, 20 us at fs, 10 us elsewhere), opens the relay, turns the footer on, and reads every cell 50 ns later. A cell whose nodes are not at least VDD/2 apart the right way round is lost. Each level starts again from the stored pattern. The flip level is the lowest held level after which any cell is lost, in either the checkerboard or its inverse.
+
+The checkerboard is tried first at VDD minus 10 mV. Where that wake loses a cell, six halvings of the bracket between the trimmed trip and that level follow, each level chosen by the last one's outcome, so the bracket ends 13 to 16 mV wide, or narrower where the inverse refines it. The inverse is then tried at the checkerboard's highest restored level. If it restores there, the bank's flip lies in the checkerboard's bracket; otherwise the inverse is bisected below that level. Where no wake at VDD minus 10 mV lost a cell, that level is reported as a lower bound with `flip_found = 0`. The deck runs each bisection in ngspice's control language, and the bench judges every level's record again and checks that the deck's levels follow from those outcomes.
+
+The margin takes the safe end of both brackets: the flip level at the highest level that every wake restored (`flip_low_mv`, with `flip_high_mv` the lowest lost level), and the trip at the upper end of the fine ramp's bracket (`trip_high_mv`, 0.00025 VDD above `trip_mv`). The hold at fs is 20 us, longer than the 15.5 to 16.5 us from sleep to the trip there. On a nominal die at fs (`signoff sim signoff/bomret.toml margin --corner fs --samples 0` on the working tree after 68292cb) the margin is 232.9 mV (flip 1075.0 to 1087.4 mV, trip 813.6 mV, rise 28.0 mV). The bench of 4a644bd, with the coarse trip, the midpoint of its flip bracket and a 10 us hold, read 227.5 mV on the bank of 5fe7449 (section Long holds).
 
 The sign of q - qb on a ramp is not a flip, and it can err either way:
 
@@ -98,7 +108,7 @@ The retention margin at 1.62 V was a lower bound (804 mV) at every crossing but 
 | fs | 100 us | 1093.4 mV | 250.2 mV |
 | fs | 1 ms | 1066.9 mV | 223.7 mV |
 
-Flip levels carry a resolution of 13 to 16 mV. At ff the 10 us hold read the flip 167 mV above the 1 ms hold, so the margin bench holds each level 100 us at ff, which came within 5 mV of 1 ms, and 10 us elsewhere. On the five mismatch samples at ff the flip levels at 100 us in CI (1461.3 to 1494.5 mV) matched those of a 10 us run, so the nominal die's cells, all alike, are the ones that drift. At fs the 10 us hold reads the flip 26.5 mV above the 1 ms hold, and 100 us did no better, so fs keeps the 10 us hold and its CI figure is that much high. At tt no cell was lost after 1 ms either, the same lower bound as with 10 us. The margins also differ in trip and rise. The ff runs at 10 and 100 us came after the test-unit switch was widened, and the fs run at 10 us had half of today's reservoir (rise 50.6 against 27.9 mV).
+Flip levels carry a resolution of 13 to 16 mV. At ff the 10 us hold read the flip 167 mV above the 1 ms hold, so the margin bench holds each level 100 us at ff, which came within 5 mV of 1 ms, and 10 us elsewhere. On the five mismatch samples at ff the flip levels at 100 us in CI (1461.3 to 1494.5 mV) matched those of a 10 us run, so the nominal die's cells, all alike, are the ones that drift. At fs the 10 us hold reads the flip 26.5 mV above the 1 ms hold, and 100 us did no better. The margin bench now holds each level 20 us at fs, longer than the time from sleep to the trip there, and takes the low end of the flip bracket. At tt no cell was lost after 1 ms either, the same lower bound as with 10 us. The margins also differ in trip and rise. The ff runs at 10 and 100 us came after the test-unit switch was widened, and the fs run at 10 us had half of today's reservoir (rise 50.6 against 27.9 mV).
 
 
 ## Stopped eval_clk
@@ -139,22 +149,32 @@ The trim bench was run at ss over its 10 mismatch samples at three values of rel
 
 Every figure is in VDD, from `signoff sim signoff/bomret.toml trim --corner ss` with `BOMRET_RELTOL` set, on the circuit of a99986e, before the shorting switch of the test-mode unit was widened from 12 to 16 um.
 
-## Run times
+## CI budget
 
-The whole of `.ci/run` on a clean clone of 4a644bd took 4798 s of wall time on eight cores, with nothing else of ours running. Each figure below runs from a run's first to its last file.
+CI aims at 30 minutes on eight cores, inside the machine's 23 GB with no swap. Each ngspice run of a command bench books its CPU seconds and peak resident memory in `costs.txt` of its run folder, and `.ci/run` starts a sampler (`scripts/ci_costs.py`) that books every process under the project to its run folder and records the machine's peak memory in use. An earlier version of these notes put 3.5 minutes of every whole-circuit run into ngspice's subcircuit and parameter expansion. That figure came from a deck run by hand without the `.spiceinit` that sign-off writes (`set ngbehavior=hsa`, which keeps only the model bin that each kit transistor uses). Under it, the subcircuit and parameter expansion of the retention circuit takes 12 s, and the circuit reaches its first time point in about 16 s, so the time of a whole-circuit run is in its transient.
 
-| Bench | Minutes per run | Runs in CI | CPU minutes in CI |
-|---|---|---|---|
-| trim | 3.6 to 4.8 | 50 | 205 |
-| retention | 26.1 to 29.6 | 5 | 142 |
-| margin | 2.9 to 6.9 | 25 | 100 |
-| sense_ramp | 8.0 to 9.4 | 5 | 43 |
-| eval_clk_stopped | 17.8 | 1 | 18 |
-| power | 2.5 to 6.4 | 2 | 9 |
-| evaluate | 5.6 | 1 | 6 |
-| read_timing | 1.5 | 2 | 3 |
-| model | 2.4 | 1 | 2 |
-| flow | 1.2 | 1 | 1 |
-| tap_settling, vgnd_load, standby, noise, gated, wake, logic, reset | 0.0 to 1.0 | 19 | 8 |
+A whole-circuit simulation spends about three quarters of its time in the accesses at 50 MHz: the reset, 64 writes and 64 reads of a retention run take about 11 of its 16 CPU minutes, and the 20 us of gating the rest. Each access takes about 70 time points at about 5.5 Newton iterations each, three quarters of which go into evaluating the 3,100 to 3,400 kit transistors. Its memory (2.3 to 2.5 GB) is held from the netlist's expansion on, before the first time point.
 
-The total is about 535 CPU minutes, against 503 in the run of 2d84f2e, and CI misses its aim of 30 minutes by 50 minutes. The trim runs grew from 2.0 to 4.6 minutes to 3.6 to 4.8: the search now runs in one transient through the logic's own cone, which has 51 cells instead of 17 with the search's flip-flops, and each Newton iteration of the detector transient carries them. About 3.5 minutes of every whole-circuit run go to building the circuit before the first time point. A retention deck at tt that only built the circuit took 218 s, of which 217 s were ngspice's subcircuit and parameter expansion, spent in string comparisons. Each whole-circuit ngspice run holds about 2.9 GB. A transient point of the whole circuit takes about 6 Newton iterations, and on the first 0.6 us of the retention deck neither a reltol of 2e-3, a larger abstol or vntol, nor Gear integration lowered the run time by more than 5%.
+@@TABLE@@
+
+The levers, each measured on one bench at one corner before it went in:
+
+- Trim and margin: the ramps run on the logic cone with `test` held low, where the search's registers sit in reset; the build ties every net that is then constant to its rail (`scripts/logic_to_spice.py --hold test=0`), which leaves 20 of the cone's 51 cells. A ramp of 17 us took 24.6 s of CPU instead of 39.5 s, and the trip on a nominal die at tt read 0.503217 VDD with either cone. The coarse ramp spans 0.036 VDD around the trip that the search predicts at 0.004 VDD a period, and the fine ramp the coarse bracket with 0.001 VDD either side, so a code takes 10 and 13 decisions instead of 15 and 18. A ramp that misses is run again wider; none did in CI. Ramps and the search take steps of up to 50 ns instead of 10 and 5 ns, which cut the search from 36.4 to 27.6 s (a nominal die at fs returned code 16 either way, with a decision delay of 5.62 and 5.647 ns). On a nominal die at tt the trim bench read a trip of 0.50174 VDD, a decision of 4.27 ns and a kick of 0.00386 VDD, against 0.50146 VDD, 4.44 ns and 0.00384 VDD from the bench of 4a644bd: the ramps' decisions now fall on another grid, which moves the midpoint within the 0.0005 VDD step that resolves it, and the decision time with the overdrive that the grid leaves.
+- Margin: the flip level comes from a bisection of held levels instead of ten levels a pattern, and the inverse starts at the checkerboard's highest restored level, so a corner where nothing flips holds two levels and fs and ff hold eight. The bench now takes the fine-ramp trip and holds 20 us at fs (section Cell flip level), which cost time.
+- Whole-circuit benches: the checkerboard and the inverse of the retention bench, and the two stops of the stopped-clock bench, run as two simulations side by side, so no simulation of the retention bench runs much over 16 CPU minutes. The benches that hold `test` low all through (retention, sense_ramp, eval_clk_stopped, read_timing) carry the whole logic with `test` held low as well, 856 of its 1,174 transistors, which cut their memory from 2.5 to 2.3 GB and their CPU by about 8%. The read_timing bench at ss read 0.58934 ns and 1629.2 mV with it, against 0.589336 ns and 1629.16 mV with the whole netlist. The power and evaluate benches keep the whole netlist, since they report the logic's current. The sense ramp spans 0.46 to 0.54 VDD instead of 0.44 to 0.56, which still passes 0.47 and 0.53 VDD at 0.01 VDD per microsecond. Each whole-circuit bench adds the nominal die's search (about 0.5 CPU minutes), which finding 27 of the design review asks for.
+- Evaluate: a step bound of 20 ns instead of 2 ns over the 50 us with `eval_clk` parked took the bench from 341 to 78 s, and the mean current at tt from 1.76262 to 1.76693 uA (code 16 in both; 1.7529 uA with code 15 and 2 ns in the CI run of 4a644bd).
+- Memory: every simulation of a command bench takes one of eight CPU slots, and a whole-circuit one first one of five whole-circuit slots, flock'd files under `build/slots/` (`python/bomret/run.py`). The wake, gated and standby decks run through `benches/deck.py` for the same reason. Five whole-circuit simulations and three others hold at most about 5 x 2.5 + 3 x 1.7 = 17.6 GB. Without the CPU slots, sign-off's eight benches ran ten simulations at once in the `--release` run of 5b90f4d, which peaked at 19.5 GB on the machine.
+- Order: sign-off starts benches in the order of their first row, so the whole-circuit rows of the project's own come first among its rows.
+
+Levers tried and dropped, each on one whole-circuit deck:
+
+| Lever | Time | Why it was dropped |
+|---|---|---|
+| ngspice device bypass | -15 to -20% | froze the slow leakage of held cells (section Design failures) |
+| charge tolerance of 1e-13 C instead of 1e-14 | -29% (access cycles -35%) | the fs checkerboard read 24 bits wrong, against none at the default |
+| truncation-error factor (trtol) of 14 instead of 7 | -13% | VGND at the wake read 568 instead of 659 mV at fs; not shown harmless |
+| step bound of 50 ns through gating | -9% | a false trip at tt (section Design failures) |
+| 300 ps pin edges instead of 100 ps | -5% | too small to matter |
+| ngspice's own sparse solver instead of KLU | +63% | slower |
+
+@@RESULT@@
