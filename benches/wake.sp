@@ -13,6 +13,14 @@ xhold hold_src 0 0 vddl vddl low sky130_fd_sc_hd__buf_4
 vfoot foot_src 0 pwl(0 0 2n 0 2.1n {vdd})
 xfoot foot_src 0 0 vddl vddl footer_on sky130_fd_sc_hd__buf_2
 
+* START LEVEL
+* The row starts from VGND at 0.55 VDD: a 1-ohm switch holds it there until foot_src is halfway up,
+* about 50 ps before footer_on rises behind its buffer, so that a footer that conducts in sleep cannot
+* move the start.
+vstart start 0 {0.55*vdd}
+sstart vgnd start 0 foot_src start_switch
+.model start_switch sw vt={-0.5*vdd} vh=0 ron=1 roff=1e15
+
 xbank low low low low low low low low low low low low low low low low footer_on rdata0 rdata1 rdata2 rdata3 done0 done1 done2 done3 vgnd vdd 0 bank
 
 * LOADS
@@ -40,10 +48,17 @@ set num_threads=1
 tran 50p 30n
 let half = 0.5*v(vddl)[0]
 meas tran t_on when v(footer_on)=$&half rise=1
-* The fall is searched from the footer_on edge on, so a VGND that is already low
-* there (a footer that conducts while asleep) gives no value.
-meas tran t_low when v(vgnd)=0.05 fall=1 td=$&t_on
-let wake_ns = (t_low - t_on)*1e9
+let last = length(v(vgnd)) - 1
+let vgnd_end = v(vgnd)[last]
+if vgnd_end < 0.05
+  meas tran t_low when v(vgnd)=0.05 fall=1 td=$&t_on
+  let wake_ns = (t_low - t_on)*1e9
+else
+* VGND is still above 50 mV when the run ends, so the wake is longer than the run after the edge,
+* which is printed as the figure: it fails the row as the longer wake would.
+  let wake_ns = (time[last] - t_on)*1e9
+  echo "VGND is above 50 mV at the end of the run"
+end
 echo "wake_ns = $&wake_ns"
 .endc
 
