@@ -29,7 +29,7 @@ EVAL_PERIOD = 1e-6
 # A slower eval_clk delays the first decision to 2.5 periods after sleep. The record runs the logic
 # around the model at ff and 70 C with sleep sampled 1 ns after a rising edge of eval_clk, at the
 # specified period and at the 33.1 us that the datasheet of 4a644bd allowed. The flip level is the
-# low end of the worst ff sample's bracket in the margin bench of the CI run of d52bdea.
+# low end of the worst ff sample's bracket in the margin bench of the CI run of 567de02.
 SLOW_AT = ("ff", 70)
 SLOW_PERIODS_US = (1.0, 33.1)
 FLIP_MV = {"ff": 1462.4}

@@ -23,7 +23,7 @@ bomret is a hard macro for SKY130 microcontrollers. It holds a 256-bit SRAM bank
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of d52bdea with an empty HOME on 2026-12-26, which ran `signoff run` on `signoff/bomret.toml` over every corner and sample and on `signoff/detector.toml` (@@WALL@@ on eight cores, see CI below). The bank and the logic are simulated from their schematics and the detector from its capacitance extraction in every bench but the noise estimate. Sign-off prints these rows as "on the schematic" because the kit's standard cells in the benches are simulated from their netlists. The verdict was SIGNOFF OPEN for the macro, where every row was met except trip_delay (out of reach, see below), and SIGNOFF PASS for the drawn detector alone. The datasheet (`doc/datasheet.md`) gives the same rows for a chip team.
+Every figure below comes from one run of `.ci/run` on a clean clone of 567de02 with an empty HOME on 2026-12-26, which ran `signoff run` on `signoff/bomret.toml` over every corner and sample and on `signoff/detector.toml` (see CI below for its time). The bank and the logic are simulated from their schematics and the detector from its capacitance extraction in every bench but the noise estimate. Sign-off prints these rows as "on the schematic" because the kit's standard cells in the benches are simulated from their netlists. The verdict was SIGNOFF OPEN for the macro, where every row was met except trip_delay (out of reach, see below), and SIGNOFF PASS for the drawn detector alone. The datasheet (`doc/datasheet.md`) gives the same rows for a chip team.
 
 | Row | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
@@ -74,7 +74,13 @@ The project's own rows, from the same run:
 
 Trim narrows the spread of the trip at every corner (10 samples each, errors from 0.50 VDD, made by `scripts/trim_spread.py` from the run's values table). The search runs at 1.80 V and 27 C. Most dies land within half a step of 0.50 VDD, but some trim one step low, tt included, where the search runs at the supply and temperature of use, so the comparator's decisions in test mode and in use differ on those dies (see `doc/notes.md`):
 
-@@SPREAD@@
+| Corner | Samples | Trimmed sigma | Trimmed worst error | Untrimmed sigma | Untrimmed worst error |
+|---|---|---|---|---|---|
+| ff | 10 | 0.0016 | -0.0058 | 0.0113 | +0.0195 |
+| fs | 10 | 0.0022 | -0.0058 | 0.0135 | +0.0221 |
+| sf | 10 | 0.0029 | -0.0078 | 0.0133 | -0.0197 |
+| ss | 10 | 0.0026 | -0.0097 | 0.0132 | -0.0202 |
+| tt | 10 | 0.0012 | -0.0068 | 0.0122 | +0.0190 |
 
 A cell has flipped when a wake through the footer does not restore it. The margin bench holds VGND at a level (100 us at ff, 20 us at fs, longer than the time from sleep to the trip there, 10 us elsewhere), wakes the bank and reads every cell, and bisects the held level until the flip lies in a bracket of 13 to 16 mV. The margin takes the safe end of each bracket: the highest level that every wake restored, and the upper end of the fine ramp's trip bracket. At tt, ss and sf no wake from VDD minus 10 mV lost a cell, so the margin there is a lower bound. On a nominal die at fs, a 1 ms hold read the flip 26.5 mV below a 10 us hold (see `doc/notes.md`). VGND carries a reservoir of about 12 pF of NMOS gate, which holds the rise in one period from the trip to 28 to 30 mV at fs.
 
@@ -173,12 +179,14 @@ The macro's own key figures beside its rows are CI's wall time and peak memory, 
 
 | Figure | Value | Run |
 |---|---|---|
-| wall time | @@WALL@@ | CI run of d52bdea |
-| CPU time | @@CPU@@ | CI run of d52bdea |
-| peak memory in use on the machine | @@PEAK@@ | CI run of d52bdea, sampler |
-| longest single simulation | @@LONGEST@@ | CI run of d52bdea |
+| wall time | 58.5 minutes (3508 s) | project's CI run of d52bdea |
+| CPU time | 386 minutes (381 user, 4.7 system) | project's CI run of d52bdea |
+| peak memory in use on the machine | 16.6 GB, 16.2 GB of it held by CI | project's CI run of d52bdea, sampler |
+| longest single simulation | 19.0 minutes (16.7 CPU minutes), retention at tt, checkerboard | clean-clone run of 567de02, with other simulations beside it |
 
-CI misses its 30-minute aim. About two thirds of its CPU go into the retention, trim and margin benches, which keep every corner and sample, and the whole-circuit simulations of the retention, sense_ramp, stopped-clock, power and read-timing benches need about @@WHOLE@@ CPU minutes that at most five at once can share. The measured table and the levers that were tried are in `doc/notes.md` (section CI budget).
+The project's CI run of d52bdea ran the same simulations as 567de02, whose only change is the start of the wake deck, and failed at its end on the planted footer fault (`doc/notes.md`, section Design failures). The clean-clone run of 567de02 passed, in 69.2 minutes with sizing simulations of the drowsy clamp beside it.
+
+CI misses its 30-minute aim. About two thirds of its CPU go into the retention, trim and margin benches, which keep every corner and sample, and the whole-circuit simulations of the retention, sense_ramp, stopped-clock, power and read-timing benches need about 208 CPU minutes that at most five at once can share. The measured table and the levers that were tried are in `doc/notes.md` (section CI budget).
 
 ## Layout of the repository
 

@@ -54,6 +54,12 @@ The trim bench runs the logic's own search: the synthesised cells of the detecto
 
 In the CI run of 4a644bd, the first with the logic's search and the 4.3 um ladder unit, the trimmed spread at ss and sf was 0.0031 and 0.0029 VDD (one sigma) with a worst error of -0.0095 VDD, against 0.0016 and 0.0017 in the run of 2d84f2e. The mismatch draws differ between the two runs, since the netlists differ. On ss sample 2, rerun with the search's waveforms saved, the trial at code 14 read VGND below the tap with VGND 30.7 mV above the fixed node at the decision, and the trial at code 13 read it above with 41.6 mV, so the search kept code 13. In use at 1.62 V and 0 C the same die's trip at code 16 sat 0.0098 VDD (16 mV) above its tap, and code 14 would have trimmed it to 0.4998 VDD. Its comparator offset thus differs by at least 9 mV between the search at 1.80 V and 27 C and use at 1.62 V and 0 C. Whether the search's back-to-back trials (each starting from the last one's residue on the filter, where the control-loop search started each trial from a discharged ladder) add to this was not separated. The trimmed trip stays within 0.4905 to 0.5035 VDD over every corner and sample.
 
+On every tt sample of the CI run of 567de02 the trimmed trip lies 0.0033 to 0.0068 VDD below 0.50 VDD, though the search runs at tt's own 1.80 V and 27 C. Sample 2 was run again with the whole logic cone for the ramps and a 5 ns bound on the search's step, and gave the same code and trip, so neither lever of the CI budget causes it. The search decides on a window of 156 units with the test unit in and the tester's source on the sense pin, and use on 155 units with the bank on the pin; we did not separate the two.
+
+## Release check
+
+`signoff run --release` on each configuration, on the tree of 5b90f4d, whose benches ran the same simulations as 567de02, gave SIGNOFF OPEN for the macro, with trip_delay (1014.3 ns at ss sample 1, against 1010 ns) open and carried by its three attempts' records as out of reach, and SIGNOFF PASS for the drawn detector. A first release run, on 68292cb, had stopped on three errors, each mended before the second: the margin bench checked the deck's held levels to a tolerance finer than the six digits that the deck prints, the power run at ff ended before the trip, and the records of the three attempts were named but did not exist as files.
+
 ## Model parameters
 
 The model bench takes every parameter from the bank and the detector at the corner it is given. VGND's rise rate comes from VGND held at six levels (0, 1/16, 1/8, 1/4, 1/2 and 3/4 of the saturation voltage), each for 450 ns, as the current into the held node over the capacitance that a 10 mV lift charges. A free transient of a few hundred nanoseconds was tried first and gave negative rates at ss and 0 C, where VGND moves a few microvolts per microsecond. The saturation voltage comes from an operating point with the footer off, the read latches set by `.ic` and the cells by `.nodeset`. With nodesets alone the latches ended metastable at tt (0 and 27 C) and at ss (27 and 70 C). The cells are collapsed at the saturation voltage at every corner, so their split there is printed and not checked; at every held level and with the footer on, cells and latches are checked, and a fallback to a transient operating point fails the bench.
@@ -156,7 +162,24 @@ CI aims at 30 minutes on eight cores, inside the machine's 23 GB with no swap. E
 
 A whole-circuit simulation spends about three quarters of its time in the accesses at 50 MHz: the reset, 64 writes and 64 reads of a retention run take about 11 of its 16 CPU minutes, and the 20 us of gating the rest. Each access takes about 70 time points at about 5.5 Newton iterations each, three quarters of which go into evaluating the 3,100 to 3,400 kit transistors. Its memory (2.3 to 2.5 GB) is held from the netlist's expansion on, before the first time point.
 
-@@TABLE@@
+The table sets a sign-off run of the tree of 4a644bd, made here before the levers below, beside the project's CI run of d52bdea on record, after them. CPU minutes are summed over a bench's runs, and minutes a run are the wall time of one run at one corner or sample, its simulations side by side where it has two.
+
+| Bench | Runs | CPU minutes, 4a644bd | CPU minutes, d52bdea | Minutes a run, d52bdea | Peak MB a simulation, d52bdea |
+|---|---|---|---|---|---|
+| retention | 5 | 134 | 132 | 13.4 to 28.1 | 2324 |
+| trim | 50 | 209 | 77 | 1.4 to 13.8 | 606 |
+| margin | 25 | 64 (15 of 25 runs booked) | 79 | 1.8 to 7.0 | 1680 |
+| sense_ramp | 5 | 49 | 41 | 8.7 to 17.4 | 2324 |
+| eval_clk_stopped | 1 | 21 | 19 | 10.7 | 2357 |
+| power | 2 | 10 | 12 | 4.2 to 8.4 | 2547 |
+| evaluate | 1 | 7 | 2 | 1.6 | 879 |
+| tap_settling | 4 | 5 | 2 | 0.5 | 327 |
+| read_timing | 2 | 4 | 4 | 2.6 to 5.5 | 2327 |
+| model | 1 | 3 | 2 | 2.5 | 1605 |
+| the others | | about 10 | 8 | | |
+| total | | 516 | 378 | | |
+| wall time of the whole run | | 81.6 minutes | 58.5 minutes | | |
+| peak memory in use on the machine | | 21.5 GB, with other runs beside | 16.6 GB | | |
 
 The levers, each measured on one bench at one corner before it went in:
 
@@ -178,4 +201,6 @@ Levers tried and dropped, each on one whole-circuit deck:
 | 300 ps pin edges instead of 100 ps | -5% | too small to matter |
 | ngspice's own sparse solver instead of KLU | +63% | slower |
 
-@@RESULT@@
+The project's CI ran d52bdea on a clean clone in 3508 s (58.5 minutes) with 381 minutes of user and 4.7 of system CPU time, and its sampler read 16.6 GB in use on the machine at the peak, 16.2 GB of it held by CI's own processes. That run failed at its very end, in the planted footer fault, which voided the wake run instead of failing it (section Design failures). The clean-clone run of 567de02 here, with that repaired, passed: SIGNOFF OPEN for the macro with trip_delay alone open, and SIGNOFF PASS for the drawn detector. It took 4149 s and 445 CPU minutes, because the first sizing runs of the drowsy clamp (about 40 bank simulations, up to six at once) ran beside it, and the machine peaked at 21.7 GB, against 15.4 GB held by CI. Its longest single simulation was the tt checkerboard of the retention bench, 19.0 minutes of wall time and 16.7 of CPU.
+
+CI misses its 30-minute aim by about half. Its whole-circuit simulations need about 208 CPU minutes (retention 132, sense_ramp 41, eval_clk_stopped 19, power 12, read_timing 4), which five slots cannot get through in under about 42 minutes, and the whole run needs about 378 CPU minutes, 47 minutes on eight cores at full use. Three quarters of a whole-circuit run are its 128 accesses at 50 MHz, which the locked function rows ask for at every corner, so 30 minutes would need whole-circuit rows at fewer corners than the specification locks.
