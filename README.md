@@ -28,7 +28,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of 567de02 w
 | Row | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
 | function_typical | 0 bit errors | 0 (VGND 10.9 mV at wake, `valid` held) | tt | schematic bank and logic, extracted detector | retention bench |
-| function_corners | 0 bit errors | 0 at every corner. At fs the detector cleared `valid` 18.5 us into gating in the inverse run, and the chip woke the bank there | ss, ff, sf, fs | schematic bank and logic, extracted detector | retention bench, one run a pattern and corner |
+| function_corners | 0 bit errors | 0 at every corner. At fs the detector cleared `valid` 18.5 us into gating in the inverse run, and the chip woke the bank there. The checkerboard run at fs woke 16.5 us into gating through a solver step across its trip, with `valid` still at 1 (`doc/notes.md`, Design failures) | ss, ff, sf, fs | schematic bank and logic, extracted detector | retention bench, one run a pattern and corner |
 | trip_trimmed | 0.47 to 0.53 VDD | 0.4903 to 0.5017 VDD | all five | extracted detector | trim bench, 10 samples a corner |
 | trip_untrimmed (reported) | | 0.4798 to 0.5221 VDD at code 16 | all five | extracted detector | trim bench, 10 samples a corner |
 | retention_margin | at least 100 mV | 150.2 mV worst (fs sample 2), 462.6 mV worst at ff, 802.4 mV or more at tt, ss and sf | all five | schematic bank, extracted detector | margin bench, 5 samples a corner |

@@ -31,6 +31,7 @@ Each entry gives what failed, why, and what was changed.
 - **Device bypass froze the held cells.** ngspice's `bypass` option skips a device's evaluation while its terminal voltages move less than the tolerances, which cut a whole-circuit run by 15 to 20%. In the margin bench it also froze the slow leakage that discharges a held cell's high node. A nominal die at fs then restored every cell after 20 us at 1.21 and 1.31 V and read its flip level at 1.361 to 1.374 V, where without bypass it lost cells from 1.087 V and read 1.075 to 1.087 V. No bench uses bypass.
 - **Mismatch draws follow the order of the deck.** The detector decks first placed the logic cone ahead of the detector. When the ramps moved to a smaller cone, the detector's draws moved with it, so a sample's ramps and its search simulated different dice (the same tt sample read 0.4852 VDD with the whole cone and 0.5032 VDD with the smaller one, at code 16). The detector is now the first instance of every detector deck, and with it first the two cones read 0.515218 and 0.515217 VDD on that sample.
 - **Wake bench passed a footer that conducts while asleep.** With the footer switch gates tied to the first stage of the footer driver (the planted fault), VGND was already at 0 V before `footer_on` rose, and the wake bench read -1.05 ns, a pass. The bench now searches the VGND fall from the `footer_on` edge on, so such a footer gives no value and fails the row. The wake at ss is unchanged at 1.36 ns.
+- **A solver step across a trip at fs (open in this tree).** In the CI runs of d52bdea and 567de02 the fs checkerboard run of the retention bench woke the bank 16.5 us after sleep with `valid` still at 1 afterwards, and the bench counted no fall of `valid`. The same deck with its waveforms saved showed the comparator resolving toward `above` at 17.880 us and the next accepted time point 1.3 ns later with `sleep_q` cleared and the footer on, while `valid` had never fallen, `above` had never passed 20 mV and clk had never risen: one step crossed the trip, the chip's wake and the footer turning on, and the flop landed in the wrong state. With a time point every 0.25 ns from 17.860 to 17.900 us, the same deck tripped as designed: `above` rose at 17.881 us, `valid` fell at 17.882 us, the chip's clock rose and the footer turned on at 17.8827 us. The retention deck of this tree still bounds its step at 10 ns alone. Time points every 0.25 ns from 2 to 12 ns after each falling edge of `eval_clk` while asleep are on the drowsy retention branch (425f16b), where the fs retention bench tripped at 16.5 us in both patterns with `valid` falling; they come with that work once its CI passes. The bit count of the runs here holds, since VGND was at 831 mV when the footer turned on, but their `valid_fell` at fs does not.
 - **Footer fault voided the wake run instead of failing it.** Once the wake deck ran through `benches/deck.py` (d52bdea), the missing VGND fall under the planted footer fault made ngspice report a failed measure, the bench exited with an error, and sign-off counted the fault as not caught (the CI run of d52bdea). The row starts from VGND at 0.55 VDD, so the deck now holds VGND there through a 1-ohm switch until `foot_src` is halfway up, just before `footer_on` rises, and where VGND is still above 50 mV when the run ends it prints the run's length after the edge, 27.8 ns, a figure that misses the row. Under the fault at ss the row now reads 27.83 ns, missed; on the clean circuit it reads 1.35951 ns against 1.35918 ns before the switch (`signoff sim signoff/bomret.toml wake --corner ss` on both).
 
 ## Trip delay on the extracted detector
