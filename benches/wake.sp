@@ -15,7 +15,7 @@ xfoot foot_src 0 0 vddl vddl footer_on sky130_fd_sc_hd__buf_2
 
 * START LEVEL
 * The row starts from VGND at 0.55 VDD: a 1-ohm switch holds it there until foot_src is halfway up,
-* about 50 ps before footer_on rises behind its buffer, so that a footer that conducts in sleep cannot
+* about 0.12 ns before footer_on rises behind its buffer, so that a footer that conducts in sleep cannot
 * move the start.
 vstart start 0 {0.55*vdd}
 sstart vgnd start 0 foot_src start_switch
