@@ -89,10 +89,14 @@ def main():
 
     # REFERENCE AND MODEL
     if not RECORD:
-        state = [".ic v(vgnd)=0", f".include {ROOT / plan.STATE}"]
-        log = plan.check_log(ngspice(plan.deck("gated bank from VGND at 0, transistors", blocks, state,
-                                               plan.reference_control("reference.txt"), [".save v(vgnd)"]),
+        state = [f".include {ROOT / plan.STATE}"]
+        log = plan.check_log(ngspice(plan.deck("awake bank gated by footer_on, transistors", blocks, state,
+                                               plan.reference_control("reference.txt", vdd),
+                                               [".save v(vgnd) v(footer_on)"]),
                                      folder, "reference"), "reference")
+        gate_ns = printed(log, "gate_ns")
+        if not plan.GATE_AT * 1e9 < gate_ns < plan.GATE_AT * 1e9 + 10:
+            raise BenchError(f"reference: footer_on crossed VDD/2 at {gate_ns:g} ns, not within 10 ns of its edge")
         transistors = [printed(log, f"vgnd_{us}us") for us in plan.SAMPLES_US]
         output = plan.run_model(ROOT, folder, "tb_gated")
         model = [printed(output, f"vgnd_{us}us") for us in plan.SAMPLES_US]

@@ -29,10 +29,10 @@ def vgnd(run, out):
     folders = sorted((run / "spec" / "model").glob("tt*"))
     if len(folders) != 1:
         sys.exit(f"expected one tt folder of the model bench under {run}, found {len(folders)}")
-    reference = read_wrdata(folders[0] / "reference.txt", ["v(vgnd)"])
+    reference = read_wrdata(folders[0] / "reference.txt", ["after_gating", "v(vgnd)"])
     model = [line.split() for line in (folders[0] / "model_vgnd.txt").read_text().splitlines() if line.strip()]
     figure, axes = plt.subplots(figsize=SIZE)
-    axes.plot([t * 1e6 for t in reference["time"]], [v * 1e3 for v in reference["v(vgnd)"]],
+    axes.plot([t * 1e6 for t in reference["after_gating"]], [v * 1e3 for v in reference["v(vgnd)"]],
               label="transistors", linewidth=2)
     axes.plot([float(t) * 1e6 for t, _ in model], [float(v) * 1e3 for _, v in model], "--", label="model")
     axes.set_xlabel("time after gating (us)")

@@ -31,14 +31,16 @@ AFTER = 100e-9              # charge of the lift counted over this from its star
 TAIL = 50e-9                # held current at the raised level averaged over this
 HALVES_LIMIT = 2.0          # percent between the currents of the two halves of the held window
 HOLD_ITEMS = ("inflow", "early", "late", "cap", "supply", "split")
-REFERENCE = 20e-6
+GATE_AT = 100e-9            # the reference's footer_on falls here, from the awake operating point
+GATE_EDGE = 100e-12         # of the source into the footer_on cell
+REFERENCE = 20e-6           # after footer_on crosses VDD/2
 SAMPLES_US = (2, 5, 20)
 
 BANK_INPUTS = 16            # row, col, din, pre_n, wl_en, we_en, sa_en: all tied low
 OUTPUTS = [f"rdata{k}" for k in range(4)] + [f"done{k}" for k in range(4)]
 
 FIXTURE = """\
-.param awake=0 level=0 inject=0
+.param awake=0 gating=0 level=0 inject=0
 .param cell_low={{level}} cell_high={{vdd}}
 
 * SUPPLIES
@@ -46,11 +48,12 @@ Vbank vdd 0 {{vdd}}
 Vlogic vddl 0 {{vdd}}
 
 * INPUTS
-* Clock parked: wordlines off and precharge on; footer_on high only while awake.
+* Clock parked: wordlines off and precharge on; footer_on high only while awake, from the
+* top level's own output cell. With gating=1 it falls at {gate}, from awake.
 Vhold hold_src 0 0
 Xhold hold_src 0 0 vddl vddl low sky130_fd_sc_hd__buf_4
-Vfoot foot_src 0 {{awake*vdd}}
-Xfoot foot_src 0 0 vddl vddl footer_on sky130_fd_sc_hd__buf_2
+Vfoot foot_src 0 PWL(0 {{(1-awake)*vdd}} {gate} {{(1-awake)*vdd}} {gate_end} {{(1-awake+gating)*vdd}})
+Xfoot foot_src 0 0 vddl vddl footer_on sky130_fd_sc_hd__clkinv_1
 Xbank {inputs} footer_on {outputs} vgnd vdd 0 bank
 Iinject 0 vgnd PWL(0 0 {step} 0 {step_end} {{inject}})
 
@@ -62,7 +65,8 @@ Iinject 0 vgnd PWL(0 0 {step} 0 {step_end} {{inject}})
 def fixture():
     loads = "\n".join(f"X{name} {name} 0 0 vddl vddl {name}_load sky130_fd_sc_hd__inv_1" for name in OUTPUTS)
     return FIXTURE.format(inputs=" ".join(["low"] * BANK_INPUTS), outputs=" ".join(OUTPUTS), loads=loads,
-                          step=f"{INJECT_AT * 1e9:g}n", step_end=f"{(INJECT_AT + 1e-9) * 1e9:g}n")
+                          step=f"{INJECT_AT * 1e9:g}n", step_end=f"{(INJECT_AT + 1e-9) * 1e9:g}n",
+                          gate=f"{GATE_AT * 1e9:g}n", gate_end=f"{(GATE_AT + GATE_EDGE) * 1e9:g}n")
 
 
 def deck(title, includes, state, control, saved):
@@ -223,16 +227,26 @@ def held_rate(values, label):
 
 # REFERENCE
 
-def reference_control(wave_file):
+def reference_control(wave_file, vdd):
+    """The awake bank gated by footer_on falling at GATE_AT, as the logic gates it; VGND at each sample
+    after footer_on crosses VDD/2, and VGND against the time after that crossing into `wave_file`."""
     lines = [
         "set wr_singlescale",
         "set wr_vecnames",
+        "alterparam awake = 1",
+        "alterparam gating = 1",
+        "reset",
         "* the step is bounded, since long gated transients showed false spikes on VGND",
-        f"tran 10n {REFERENCE * 1e6:g}u 0 10n",
+        f"tran 10n {(GATE_AT + REFERENCE) * 1e6 + 0.1:g}u 0 10n",
+        "let gate_at = -1",
+        f"meas tran gate_at when v(footer_on)={vdd / 2:.6f} fall=1",
+        "let gate_ns = 1e9 * gate_at",
+        'echo "gate_ns = $&gate_ns"',
     ]
-    lines += [f"meas tran vgnd_{us}us find v(vgnd) at={us}u" for us in SAMPLES_US]
-    lines += [f'echo "vgnd_{us}us = $&vgnd_{us}us"' for us in SAMPLES_US]
-    lines.append(f"wrdata {wave_file} v(vgnd)")
+    for us in SAMPLES_US:
+        lines += [f"let sample_at = gate_at + {us}e-6", f"meas tran vgnd_{us}us find v(vgnd) at=$&sample_at",
+                  f'echo "vgnd_{us}us = $&vgnd_{us}us"']
+    lines += ["let after_gating = time - gate_at", f"wrdata {wave_file} after_gating v(vgnd)"]
     return "\n".join(lines)
 
 
