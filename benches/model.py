@@ -50,12 +50,16 @@ def main():
                                  folder, "operating"), "operating")
     values = {name: printed(log, name) for name in ("vsat", "vsat_current", "vsat_cells", "vsat_latches",
                                                      "ungated", "footer_vgnd", "footer_vgnd_inject",
-                                                     "awake_cells", "awake_latches")}
-    for name in ("vsat_latches", "awake_cells", "awake_latches"):
+                                                     "awake_cells", "awake_latches", "turnoff_ns", "v_turnoff",
+                                                     "turnoff_cells")}
+    for name in ("vsat_latches", "awake_cells", "awake_latches", "turnoff_cells"):
         if values[name] < plan.SPLIT_LIMIT:
             raise BenchError(f"operating point: {name} split by {values[name]:.4f} V only")
     vsat = values["vsat"]
     r_footer = fit.resistance(plan.FOOTER_INJECT, values["footer_vgnd_inject"], values["footer_vgnd"])
+    if not plan.GATE_AT * 1e9 < values["turnoff_ns"] < plan.GATE_AT * 1e9 + 10:
+        raise BenchError(f"turn-off: footer_on crossed VDD/2 at {values['turnoff_ns']:g} ns, "
+                         "not within 10 ns of its edge")
 
     # HELD LEVELS
     runs = [(f"level{k}", share * vsat) for k, share in enumerate(LEVELS)] + [("trip", plan.TRIP_LEVEL * vdd)]
@@ -82,7 +86,7 @@ def main():
     offset, resolution = fit.trim_offset(code, vdd)
 
     params = fit.parameters(table, vdd=vdd, vsat=vsat, r_footer=r_footer, c_vgnd=c_vgnd, offset=offset,
-                            decide_ns=decide * 1e9)
+                            decide_ns=decide * 1e9, v_turnoff=values["v_turnoff"])
     fit.write_params(folder / "model.par", params)
     supply = [(level, held[label][2]) for label, level in runs[:-1]] + [(vsat, values["vsat_current"])]
     plan.write_supply(folder / "supply.par", values["ungated"], supply)
@@ -110,6 +114,7 @@ def main():
         "vsat_mv": 1e3 * vsat,
         "vsat_cell_split_mv": 1e3 * values["vsat_cells"],
         "r_footer_ohm": r_footer,
+        "turnoff_mv": 1e3 * values["v_turnoff"],
         "c_vgnd_pf": 1e12 * c_vgnd,
         "trim_code": code,
         "offset_mv": 1e3 * offset,

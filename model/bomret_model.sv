@@ -26,11 +26,13 @@ module bomret_model #(
   real vsat;                               // VGND where the gated bank settles
   real r_footer;                           // footer on resistance, ohms
   real c_vgnd;                             // VGND capacitance, farads
+  real v_turnoff;                          // VGND step as the footer turns off, volts
   real offset;                             // trip minus tap, volts
   real decide_ns;                          // fire to above
   real level [MAX_LEVELS];                 // volts, rising
   real rate [MAX_LEVELS];                  // dV/dt at each level, V/s
   int  levels = 0;
+  bit  footer_was;                         // footer_on was 1, for the turn-off step
 
   initial begin : load
     int    file;
@@ -38,7 +40,7 @@ module bomret_model #(
     logic [8*16-1:0] name;               // $fscanf fills a packed vector, not a string
     real   first;
     real   second;
-    logic [5:0] seen;                    // decide_ns offset c_vgnd r_footer vsat vdd
+    logic [6:0] seen;                    // v_turnoff decide_ns offset c_vgnd r_footer vsat vdd
 
     seen = '0;
     file = $fopen(PARAMS, "r");
@@ -54,6 +56,7 @@ module bomret_model #(
         "c_vgnd":    begin c_vgnd    = first; seen[3] = 1'b1; end
         "offset":    begin offset    = first; seen[4] = 1'b1; end
         "decide_ns": begin decide_ns = first; seen[5] = 1'b1; end
+        "v_turnoff": begin v_turnoff = first; seen[6] = 1'b1; end
         "level": begin
           if (found != 3 || levels == MAX_LEVELS) $fatal(1, "model: bad level line in %s", PARAMS);
           if (levels > 0 && first <= level[levels - 1]) $fatal(1, "model: levels out of order in %s", PARAMS);
@@ -65,9 +68,11 @@ module bomret_model #(
       endcase
     end
     $fclose(file);
-    if (seen != '1) $fatal(1, "model: %s lacks one of vdd, vsat, r_footer, c_vgnd, offset, decide_ns", PARAMS);
+    if (seen != '1)
+      $fatal(1, "model: %s lacks one of vdd, vsat, r_footer, c_vgnd, offset, decide_ns, v_turnoff", PARAMS);
     if (levels < 3) $fatal(1, "model: %0d rate levels in %s, three or more needed", levels, PARAMS);
     if (vsat <= level[levels - 1]) $fatal(1, "model: vsat below the highest rate level in %s", PARAMS);
+    footer_was = footer_on === 1'b1;
   end
 
   // RISE RATE
@@ -113,6 +118,16 @@ module bomret_model #(
       if (v > vsat) v = vsat;
     end
     step_ns = next_step(v);
+  end
+
+  // FOOTER TURN-OFF
+  // As the footer switches turn off, their channel and overlap charge lands
+  // on VGND, where the reservoir is still below threshold: a step of
+  // v_turnoff (negative) each time footer_on leaves 1. footer_was starts from
+  // footer_on as the parameters load, at time zero.
+  always @(footer_on) begin
+    if (footer_was && footer_on !== 1'b1 && !force_en) v = v + v_turnoff;
+    footer_was = footer_on === 1'b1;
   end
 
   always @* vgnd = force_en ? force_level : v;

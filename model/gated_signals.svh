@@ -1,5 +1,7 @@
 // Model inputs held as for a bank gated at time zero, and its outputs.
-  logic       footer_on = 1'b0;
+// footer_on starts high and falls at time zero, so that the model takes its turn-off step.
+  logic       footer_on = 1'b1;
+  initial footer_on <= 1'b0;
   logic       power = 1'b0;
   logic       fire = 1'b0;
   logic       arm = 1'b0;

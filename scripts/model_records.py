@@ -115,8 +115,8 @@ def shown(value, scale, absent, digits=1):
 
 def tables(results):
     """Rows of each record's CSV, keyed by file name."""
-    parameters = [["corner", "vdd_v", "temp_c", "vsat_mv", "r_footer_ohm", "c_vgnd_pf", "trim_code", "offset_mv",
-                   "decide_ns", "ungated_na", "gated_vsat_na", "rates_mv_to_v_per_s"]]
+    parameters = [["corner", "vdd_v", "temp_c", "vsat_mv", "r_footer_ohm", "c_vgnd_pf", "v_turnoff_mv", "trim_code",
+                   "offset_mv", "decide_ns", "ungated_na", "gated_vsat_na", "rates_mv_to_v_per_s"]]
     windows = [["corner", "vdd_v", "temp_c", "trip_mv", "vsat_mv", "window_us"]]
     slow = [["corner", "vdd_v", "temp_c", "period_us", "first_decision_us", "vgnd_first_decision_mv", "flip_mv",
              "valid_fell_us"]]
@@ -126,7 +126,8 @@ def tables(results):
         params, head = result["params"], [result["corner"], f"{result['vdd']:.2f}", str(result["temp"])]
         rates = ";".join(f"{level * 1e3:.1f}:{rate:.4g}" for level, rate in params["table"])
         parameters.append(head + [f"{params['vsat'] * 1e3:.1f}", f"{params['r_footer']:.2f}",
-                                  f"{params['c_vgnd'] * 1e12:.3f}", str(result["code"]),
+                                  f"{params['c_vgnd'] * 1e12:.3f}", f"{params['v_turnoff'] * 1e3:.3f}",
+                                  str(result["code"]),
                                   f"{params['offset'] * 1e3:.3f}", f"{params['decide_ns']:.3f}",
                                   f"{result['ungated'] * 1e9:.4g}", f"{result['gated_vsat'] * 1e9:.4g}",
                                   rates])
@@ -142,8 +143,9 @@ def tables(results):
                                       shown(result["breakeven"], 1e6, "never")])
     notes = {
         "model_parameters.csv": ["# model.par of each run; rates are level (mV) : rise rate (V/s) pairs"],
-        "retention_window.csv": ["# time from gating (VGND 0) until VGND crosses the model's trimmed trip; "
-                                 "never where VGND saturates below it"],
+        "retention_window.csv": ["# time from gating (footer_on falling, VGND from 0 plus the footer's turn-off "
+                                 "step) until VGND crosses the model's trimmed trip; never where VGND saturates "
+                                 "below it"],
         "slow_eval.csv": ["# first decision after sleep with eval_clk at each period, sleep sampled 1 ns after a "
                           "rising edge of eval_clk, logic (RTL) around the model; flip level is the low end of "
                           "the margin bench's worst bracket at the corner"],

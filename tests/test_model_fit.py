@@ -9,7 +9,8 @@ from bomret.run import BenchError, printed
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-SCALARS = {"vdd": 1.8, "vsat": 1.5, "r_footer": 30.0, "c_vgnd": 13e-12, "offset": -0.005, "decide_ns": 4.5}
+SCALARS = {"vdd": 1.8, "vsat": 1.5, "r_footer": 30.0, "c_vgnd": 13e-12, "offset": -0.005, "decide_ns": 4.5,
+           "v_turnoff": 0.0}
 
 # A rate that falls exponentially with VGND, which log-linear interpolation holds exactly.
 R0 = 1e4            # V/s at VGND 0
@@ -20,8 +21,9 @@ def known_rate(v):
     return R0 * math.exp(-v / V0)
 
 
-def known_vgnd(t):
-    return V0 * math.log(1 + R0 * t / V0)
+def known_vgnd(t, start=0.0):
+    """VGND from `start` at time zero under known_rate, which holds below 0 V as the model's rate does."""
+    return V0 * math.log(math.exp(start / V0) + R0 * t / V0)
 
 
 # RATE TABLE
@@ -33,6 +35,26 @@ def test_known_rate_is_recovered_by_the_model(tmp_path):
     output = plan.run_model(ROOT, tmp_path, "tb_gated")
     for us in plan.SAMPLES_US:
         assert printed(output, f"vgnd_{us}us") == pytest.approx(known_vgnd(us * 1e-6), rel=2e-3)
+
+
+@pytest.mark.parametrize("step", [-0.005, 0.01])
+def test_the_turnoff_step_starts_the_gated_rise_from_its_level(tmp_path, step):
+    # Below its lowest level (0 V) the model holds the rate there, so from a step below 0 V VGND rises
+    # at R0 until it reaches 0 V and then follows known_vgnd; above 0 V it follows known_vgnd from the step.
+    levels = [0.0, 0.1, 0.2, 0.4]
+    params = fit.parameters(list(zip(levels, map(known_rate, levels))), **dict(SCALARS, v_turnoff=step))
+    fit.write_params(tmp_path / "model.par", params)
+    output = plan.run_model(ROOT, tmp_path, "tb_gated")
+    for us in plan.SAMPLES_US:
+        t = us * 1e-6
+        expected = known_vgnd(t, step) if step >= 0 else known_vgnd(t + step / R0)
+        assert printed(output, f"vgnd_{us}us") == pytest.approx(expected, rel=2e-3)
+    assert printed(output, "vgnd_2us") != pytest.approx(known_vgnd(2e-6), rel=2e-3)
+
+
+def test_a_turnoff_step_as_large_as_vsat_is_rejected():
+    with pytest.raises(fit.ModelError, match="v_turnoff"):
+        fit.parameters([(0.0, 1e4), (0.1, 9e3), (0.2, 8e3)], **dict(SCALARS, v_turnoff=-1.5))
 
 
 def test_levels_out_of_order_are_sorted_with_their_rates():
@@ -145,7 +167,17 @@ def record():
 def test_record_is_read_with_its_start():
     times, levels = record()
     assert times[:2] == [0.0, pytest.approx(100e-6)]
+    assert levels[:2] == [0.0, pytest.approx(0.1)]
     assert levels[-1] == pytest.approx(0.7)
+
+
+def test_a_record_with_its_turnoff_step_starts_at_the_step():
+    times, levels = plan.read_record("0.000 -0.005\n100000.000 0.100\n200000.000 0.200\nreached 0.2\n")
+    assert times == [0.0, pytest.approx(100e-6), pytest.approx(200e-6)]
+    assert levels == [-0.005, 0.1, 0.2]
+    assert plan.crossing((times, levels), 0.05) == pytest.approx(100e-6 * 0.055 / 0.105)
+    with pytest.raises(fit.ModelError):
+        plan.read_record("-1.000 -0.005\n100000.000 0.100\nreached 0.1\n")
 
 
 @pytest.mark.parametrize("name", ["model_record_garbled.txt", "model_record_cut.txt"])

@@ -31,7 +31,8 @@ AFTER = 100e-9              # charge of the lift counted over this from its star
 TAIL = 50e-9                # held current at the raised level averaged over this
 HALVES_LIMIT = 2.0          # percent between the currents of the two halves of the held window
 HOLD_ITEMS = ("inflow", "early", "late", "cap", "supply", "split")
-GATE_AT = 100e-9            # the reference's footer_on falls here, from the awake operating point
+GATE_AT = 100e-9            # footer_on falls here in the turn-off run and the reference, from awake
+TURNOFF_WINDOW = 20e-9      # after footer_on crosses VDD/2, where the lowest VGND is the turn-off step
 GATE_EDGE = 100e-12         # of the source into the footer_on cell
 REFERENCE = 20e-6           # after footer_on crosses VDD/2
 SAMPLES_US = (2, 5, 20)
@@ -128,10 +129,13 @@ def split_lines(name, pairs):
 # OPERATING POINTS
 
 def operating_control(cells, latches, vdd):
-    """The gated operating point for vsat, then the footer on with FOOTER_INJECT into VGND from INJECT_AT.
+    """The gated operating point for vsat, then the footer on with FOOTER_INJECT into VGND from INJECT_AT,
+    then the awake bank gated by footer_on falling at GATE_AT for the footer's turn-off step.
 
-    Both are short transients from their operating point, so that .ic can hold
-    the read latches there; vsat is VGND at the start of the gated one.
+    All three are short transients from their operating point, so that .ic can
+    hold the read latches there; vsat is VGND at the start of the gated one.
+    The turn-off step is the lowest VGND within TURNOFF_WINDOW after footer_on
+    crosses VDD/2, less VGND over the 30 ns before the edge.
     """
     awake_from, awake_to = 20e-9, INJECT_AT
     inject_from, inject_to = INJECT_AT + 30e-9, AWAKE_RUN
@@ -158,6 +162,21 @@ def operating_control(cells, latches, vdd):
     lines += split_lines("awake_cells", cells) + split_lines("awake_latches", latches)
     lines += [f'echo "{name} = $&{name}"'
               for name in ("ungated", "footer_vgnd", "footer_vgnd_inject", "awake_cells", "awake_latches")]
+    lines += [
+        "alterparam inject = 0",
+        "alterparam gating = 1",
+        "reset",
+        f"tran 0.1n {(GATE_AT + 2 * TURNOFF_WINDOW) * 1e9:g}n",
+        "let turnoff_at = -1",
+        f"meas tran turnoff_at when v(footer_on)={vdd / 2:.6f} fall=1",
+        f"meas tran turnoff_before avg v(vgnd) from={(GATE_AT - 30e-9) * 1e9:g}n to={GATE_AT * 1e9:g}n",
+        f"let turnoff_end = turnoff_at + {TURNOFF_WINDOW:g}",
+        "meas tran turnoff_low min v(vgnd) from=$&turnoff_at to=$&turnoff_end",
+        "let turnoff_ns = 1e9 * turnoff_at",
+        "let v_turnoff = turnoff_low - turnoff_before",
+    ]
+    lines += split_lines("turnoff_cells", cells)
+    lines += [f'echo "{name} = $&{name}"' for name in ("turnoff_ns", "v_turnoff", "turnoff_cells")]
     return "\n".join(lines)
 
 
@@ -289,7 +308,11 @@ def run_model(root, folder, bench, args=(), extra=()):
 # RECORDS
 
 def read_record(text):
-    """Time (s) and VGND (V) of every step that tb_record printed; a record that hit its step limit raises."""
+    """Time (s) and VGND (V) of every step that tb_record printed, from gating at time zero.
+
+    The footer's turn-off step prints a line at time zero; without one the
+    record starts from VGND 0 there. A record that hit its step limit raises.
+    """
     times, levels, reached = [], [], False
     for number, line in enumerate(text.splitlines(), start=1):
         fields = line.split()
@@ -310,9 +333,11 @@ def read_record(text):
         levels.append(level)
     if not reached:
         raise ModelError("the record ends before reaching its level")
-    if len(times) < 2 or any(later <= earlier for earlier, later in zip(times, times[1:])):
+    if len(times) < 2 or times[0] < 0 or any(later <= earlier for earlier, later in zip(times, times[1:])):
         raise ModelError("the record holds fewer than two steps or its time does not increase")
-    return [0.0] + times, [0.0] + levels
+    if times[0] > 0:
+        times, levels = [0.0] + times, [0.0] + levels
+    return times, levels
 
 
 def crossing(record, level):

@@ -1,6 +1,6 @@
 import math
 
-SCALARS = ("vdd", "vsat", "r_footer", "c_vgnd", "offset", "decide_ns")
+SCALARS = ("vdd", "vsat", "r_footer", "c_vgnd", "offset", "decide_ns", "v_turnoff")
 MIN_LEVELS = 3
 MAX_LEVELS = 16         # the model's table size
 SEARCH_VDD = 1.80
@@ -97,7 +97,7 @@ def tap(code, vdd, test_unit=False):
 # PARAMETER FILE
 
 def parameters(table, **scalars):
-    """The model's parameters: the six scalars by name and the rate table."""
+    """The model's parameters: the seven scalars by name and the rate table."""
     missing = [name for name in SCALARS if name not in scalars]
     unknown = [name for name in scalars if name not in SCALARS]
     if missing or unknown:
@@ -108,6 +108,8 @@ def parameters(table, **scalars):
             raise ModelError(f"{name} = {params[name]:g} is not positive")
     if params["decide_ns"] < 0:
         raise ModelError(f"decide_ns = {params['decide_ns']:g} is negative")
+    if abs(params["v_turnoff"]) >= params["vsat"]:
+        raise ModelError(f"v_turnoff = {params['v_turnoff']:g} V is as large as vsat")
     levels, rates = zip(*table) if table else ((), ())
     params["table"] = rate_table(levels, rates, params["vsat"])
     return params
