@@ -232,3 +232,8 @@ Once every row of the specification was met, the landed macro was reviewed by re
      - The flip level is also searched with that disturbance at fs and ff and held to the margin rows.
      - The margin bench's disturbed variant.
      - not built yet
+   * - Model VGND 2 us after gating read 30% high: the footer's turn-off steps VGND 5 mV below ground, unseen by a reference that never turned it off.
+     - serious
+     - Reference gated by ``footer_on``; model steps VGND per corner.
+     - ``model_agreement``
+     - yes

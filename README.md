@@ -86,7 +86,7 @@ A cell has flipped when a wake through the footer does not restore it. The margi
 
 Each whole-circuit bench first runs the logic's own trim search on the nominal die at its corner and holds the code that it returns, 16 at every corner. The retention bench runs the checkerboard and its inverse as two simulations from reset, and wakes the bank from the chip's side as soon as `valid` falls. The sense_ramp bench ramps VGND through the sense pin from the tester's source across the trip at every corner, opens the tester's relay, wakes the bank with a read presented at the edge that samples `sleep` low (which must be dropped) and reads every word back. The read_timing bench times each amplifier's `sa_done` against the precharge start and the next column over ten reads at 50 MHz. The evaluate bench also ran the case of `eval_clk` parked for 50 us before sleep, entering sleep in each phase of `eval_clk` with VGND at 0.1 VDD: `arm` stayed low until the synchroniser released it and `above` never rose.
 
-`eval_clk` must run at 1 MHz while the bank is asleep. Stopped high or low, the detector makes no useful decision, and over 120 us at ff (`make eval_clk_long`) a stop in the high phase left `valid` at 1 while every cell collapsed (see `doc/notes.md`). A slower clock does not keep the margin either: the first decision comes 2.5 periods after sleep, and at ff and 70 C with a 33.1 us period the model first decides 82.75 us after sleep with VGND at 1458.7 mV, 3.7 mV short of the flip level of the worst ff sample, where the margin row asks for 100 mV (`doc/records/slow_eval.csv`).
+`eval_clk` must run at 1 MHz while the bank is asleep. Stopped high or low, the detector makes no useful decision, and over 120 us at ff (`make eval_clk_long`) a stop in the high phase left `valid` at 1 while every cell collapsed (see `doc/notes.md`). A slower clock does not keep the margin either: the first decision comes 2.5 periods after sleep, and at ff and 70 C with a 33.1 us period the model first decides 82.75 us after sleep with VGND at 1458.3 mV, 4.1 mV short of the flip level of the worst ff sample, where the margin row asks for 100 mV (`doc/records/slow_eval.csv`).
 
 ## Power
 

@@ -111,15 +111,15 @@ Once `valid` falls while the bank is asleep, the detector stops evaluating until
 
 ## Retention window
 
-The retention window is the time from sleep until `valid` falls, with VGND starting at 0 V. It comes from the real-number model, whose parameters are taken from block simulations at each corner and temperature (`make model_records`, written to `doc/records/`).
+The retention window is the time from sleep until `valid` falls, with VGND starting at 0 V and stepped by the footer's turn-off charge as `footer_on` falls (about -4.3 to -5.9 mV). It comes from the real-number model, whose parameters are taken from block simulations at each corner and temperature (`make model_records` on the tree of 392c4f5, written to `doc/records/`).
 
 | Corner | Supply | 0 C | 27 C | 70 C |
 |---|---|---|---|---|
-| tt | 1.80 V | 40.6 ms | 4.16 ms | 242 us |
-| ss | 1.62 V | 638 ms | 52.2 ms | 2.03 ms |
-| ff | 1.98 V | 2.56 ms | 370 us | 35.4 us |
-| sf | 1.62 V | never (VGND settles at 554 mV) | never (777 mV) | 8.50 ms |
-| fs | 1.62 V | 696 us | 125 us | 15.5 us |
+| tt | 1.80 V | 40.7 ms | 4.17 ms | 243 us |
+| ss | 1.62 V | 636 ms | 52.2 ms | 2.03 ms |
+| ff | 1.98 V | 2.56 ms | 371 us | 35.4 us |
+| sf | 1.62 V | never (VGND settles at 555 mV) | never (777 mV) | 8.50 ms |
+| fs | 1.62 V | 698 us | 125.5 us | 15.5 us |
 
 This window is what gated retention guards: within it the data is kept and `valid` reads 1, and after it the data is given up. The trip is taken as the trimmed tap plus the offset that the search found at 1.80 V and 27 C, at every temperature. At ff and 70 C the model's 35.4 us compares with 37.5 us from the transistors in the power bench, and at fs and 70 C its 15.5 us with 16.5 to 18.5 us in the retention bench, both in the CI run of 567de02, where the nominal die holds code 16. Where VGND settles below the trip, `valid` stays at 1 for the whole sleep and the cells keep their data, since VGND then stays far from the flip level.
 
@@ -143,13 +143,13 @@ The power bench runs the bank at a gmin of 1e-15 S. The break-even sleep time is
 
 | Corner | Bank awake | Bank gated, at saturation after the trip | Energy per evaluation | Trip after sleep | Break-even |
 |---|---|---|---|---|---|
-| tt, 27 C | 3.93 nA | 0.16 nA | 3.16 pJ | 4.16 ms | 1.9 s |
-| ss, 0 C | 0.19 nA | 0.016 nA | 2.56 pJ | 638 ms | 1.6 h |
+| tt, 27 C | 3.93 nA | 0.16 nA | 3.16 pJ | 4.17 ms | 1.9 s |
+| ss, 0 C | 0.19 nA | 0.016 nA | 2.56 pJ | 636 ms | 1.6 h |
 | ff, 70 C | 529 nA | 23 nA | 4.21 pJ | 35.4 us | 183 us |
 | sf, 70 C | 7.8 nA | 1.3 nA | 2.56 pJ | 8.50 ms | 2.1 s |
 | fs, 70 C | 672 nA | 13 nA | 2.56 pJ | 15.5 us | 55 us |
 
-The bank currents and trips come from the model bench, which also runs the bank at a gmin of 1e-15 S, through `make model_records` on the tree of 68292cb (`doc/records/breakeven.csv`). The gated current is the one at VGND's saturation, reached long after the trip. The energy per evaluation comes from the power bench of the CI run of 567de02 at tt and ff, and at ss, sf and fs is tt's scaled by the square of the supply.
+The bank currents and trips come from the model bench, which also runs the bank at a gmin of 1e-15 S, through `make model_records` on the tree of 392c4f5 (`doc/records/breakeven.csv`). The gated current is the one at VGND's saturation, reached long after the trip. The energy per evaluation comes from the power bench of the CI run of 567de02 at tt and ff, and at ss, sf and fs is tt's scaled by the square of the supply.
 
 ## Evaluation clock
 
@@ -157,10 +157,10 @@ The bank currents and trips come from the model bench, which also runs the bank 
 
 | Period | First decision after sleep | VGND there | `valid` falls |
 |---|---|---|---|
-| 1 us | 2.50 us | 196 mV | 35.5 us after sleep |
-| 33.1 us | 82.75 us | 1458.7 mV | 82.75 us, at the first decision |
+| 1 us | 2.50 us | 192.5 mV | 35.5 us after sleep |
+| 33.1 us | 82.75 us | 1458.3 mV | 82.75 us, at the first decision |
 
-At 33.1 us VGND is 3.7 mV short of the flip level of the worst ff sample (1462.4 mV) when the detector first looks, where the retention margin asks for 100 mV.
+At 33.1 us VGND is 4.1 mV short of the flip level of the worst ff sample (1462.4 mV) when the detector first looks, where the retention margin asks for 100 mV.
 
 ## Trim procedure
 

@@ -33,6 +33,7 @@ Each entry gives what failed, why, and what was changed.
 - **Wake bench passed a footer that conducts while asleep.** With the footer switch gates tied to the first stage of the footer driver (the planted fault), VGND was already at 0 V before `footer_on` rose, and the wake bench read -1.05 ns, a pass. The bench now searches the VGND fall from the `footer_on` edge on, so such a footer gives no value and fails the row. The wake at ss is unchanged at 1.36 ns.
 - **A solver step across a trip at fs (open in this tree).** In the CI runs of d52bdea and 567de02 the fs checkerboard run of the retention bench woke the bank 16.5 us after sleep with `valid` still at 1 afterwards, and the bench counted no fall of `valid`. The same deck with its waveforms saved showed the comparator resolving toward `above` at 17.880 us and the next accepted time point 1.3 ns later with `sleep_q` cleared and the footer on, while `valid` had never fallen, `above` had never passed 20 mV and clk had never risen: one step crossed the trip, the chip's wake and the footer turning on, and the flop landed in the wrong state. With a time point every 0.25 ns from 17.860 to 17.900 us, the same deck tripped as designed: `above` rose at 17.881 us, `valid` fell at 17.882 us, the chip's clock rose and the footer turned on at 17.8827 us. The retention deck of this tree still bounds its step at 10 ns alone. Time points every 0.25 ns from 2 to 12 ns after each falling edge of `eval_clk` while asleep are on the drowsy retention branch (425f16b), where the fs retention bench tripped at 16.5 us in both patterns with `valid` falling; they come with that work once its CI passes. The bit count of the runs here holds, since VGND was at 831 mV when the footer turned on, but their `valid_fell` at fs does not.
 - **Footer fault voided the wake run instead of failing it.** Once the wake deck ran through `benches/deck.py` (d52bdea), the missing VGND fall under the planted footer fault made ngspice report a failed measure, the bench exited with an error, and sign-off counted the fault as not caught (the CI run of d52bdea). The row starts from VGND at 0.55 VDD, so the deck now holds VGND there through a 1-ohm switch until `foot_src` is halfway up, just before `footer_on` rises, and where VGND is still above 50 mV when the run ends it prints the run's length after the edge, 27.8 ns, a figure that misses the row. Under the fault at ss the row now reads 27.83 ns, missed; on the clean circuit it reads 1.35951 ns against 1.35918 ns before the switch (`signoff sim signoff/bomret.toml wake --corner ss` on both).
+- **The model bench never saw the footer turn off.** On ac52a63, whose reference first gated the awake bank by `footer_on` falling, the model's VGND read 21.02, 51.33 and 182.33 mV against 16.16, 47.04 and 180.96 mV from the transistors at 2, 5 and 20 us (tt, 70 C), 30.08% at 2 us against at most 10%. As the eight 3.5/0.15 footer switches turn off, their channel and overlap charge pulls VGND 5.25 mV below ground within half a nanosecond, where the reservoir is still below threshold and VGND's capacitance small, and VGND climbs back through 0 V only after about 0.5 us. The reference had started with `footer_on` low and VGND set to 0 V, so the row read 0.77% and neither side saw the step. The model now takes the step at each corner from a short transient of the operating-point deck and adds it as `footer_on` leaves 1: 15.92, 46.46 and 178.56 mV, 1.49% (model bench on 392c4f5).
 
 ## Trip delay on the extracted detector
 
@@ -65,13 +66,15 @@ On every tt sample of the CI run of 567de02 the trimmed trip lies 0.0033 to 0.00
 
 The model bench takes every parameter from the bank and the detector at the corner it is given. VGND's rise rate comes from VGND held at six levels (0, 1/16, 1/8, 1/4, 1/2 and 3/4 of the saturation voltage), each for 450 ns, as the current into the held node over the capacitance that a 10 mV lift charges. A free transient of a few hundred nanoseconds was tried first and gave negative rates at ss and 0 C, where VGND moves a few microvolts per microsecond. The saturation voltage comes from an operating point with the footer off, the read latches set by `.ic` and the cells by `.nodeset`. With nodesets alone the latches ended metastable at tt (0 and 27 C) and at ss (27 and 70 C). The cells are collapsed at the saturation voltage at every corner, so their split there is printed and not checked; at every held level and with the footer on, cells and latches are checked, and a fallback to a transient operating point fails the bench.
 
+VGND's step as the footer turns off comes from a third short transient of the operating-point deck: the awake bank is gated by `footer_on` falling at 100 ns from the top level's own output cell (`sky130_fd_sc_hd__clkinv_1`), and the step is the lowest VGND within 20 ns of `footer_on` crossing VDD/2, less VGND over the 30 ns before the edge. The model adds it to VGND each time `footer_on` leaves 1, and below the lowest held level (0 V) it holds the rise rate there. The bench's transistor reference is gated the same way, and its samples at 2, 5 and 20 us count from that crossing.
+
 The bank decks of the model bench run with `gmin=1e-15` and `abstol=1e-15`. With the kit's default gmin of 1e-12 S the bank's currents at cold corners are distorted: at ss and 0 C the gated current read 2.5 nA against 0.19 nA, and the saturation voltage 1.01 V against 1.33 V. At tt and 27 C the awake bank draws 3.93 nA with the smaller gmin, against the 6.6 nA of the power bench in the CI run of 4a644bd, which kept the kit's default. The power and gated benches now run at a gmin of 1e-15 S as well.
 
 The footer fault (its switch gates tied to the first stage of the driver) was run through the model bench once, at tt and 70 C, in a copy of the tree at 68292cb with the patch applied. The bench stopped at its first check: with the footer on only while asleep, every cell of the awake bank collapsed (split 0.0000 V). With that check and the two after it turned into messages in the copy, the bench went on and every parameter moved: vsat from 1545.6 mV to 0.0017 mV, r_footer from 30.5 to 3027 Ohm, c_vgnd from 13.19 to 96 pF and the rise rate at VGND 0 from 10690 to 43.6 V/s (the clean values from `make model_records` on the same tree). The model_agreement row then read 0.026%, a pass, because the model and the transistors both kept VGND at 0 V. So the fault moves every parameter of the model, and the bench's own checks, not the agreement row, catch it.
 
 The records (`make model_records`) run the model bench at every corner and at 0, 27 and 70 C without the search and the 20 us reference, keep the trim offset found at 1.80 V and 27 C at every temperature, and integrate the model with steps that lengthen while VGND moves less than 1 mV a step. The ff crossing at 70 C comes out at 35.4 us, against 36.5 us in the power bench of the CI run of 2d84f2e, and the fs crossing at 15.5 us, where the retention bench saw `valid` fall at 15.8 us with code 15 and at 16.5 us with code 16.
 
-A slower `eval_clk` does not keep the margin. The records also run the logic's RTL around the model at ff and 70 C with sleep sampled 1 ns after a rising edge of `eval_clk` (`slow_eval.csv`). At the specified 1 us the first decision comes 2.50 us after sleep with VGND at 196 mV. At 33.1 us, the longest period that the datasheet of 4a644bd gave for ff at 70 C, the detector arms at the second rising edge (66.2 us) and first decides at 82.75 us, with VGND at 1458.7 mV against a flip level of 1459.4 mV, and `valid` is still 1 there. That table counted one period of rise from the trip and left out the 2.5 periods before the first decision. It is withdrawn, and gated retention keeps `eval_clk` at 1 MHz.
+A slower `eval_clk` does not keep the margin. The records also run the logic's RTL around the model at ff and 70 C with sleep sampled 1 ns after a rising edge of `eval_clk` (`slow_eval.csv`). At the specified 1 us the first decision comes 2.50 us after sleep with VGND at 192.5 mV. At 33.1 us, the longest period that the datasheet of 4a644bd gave for ff at 70 C, the detector arms at the second rising edge (66.2 us) and first decides at 82.75 us, with VGND at 1458.3 mV against a flip level of 1462.4 mV, and `valid` is still 1 there. That table counted one period of rise from the trip and left out the 2.5 periods before the first decision. It is withdrawn, and gated retention keeps `eval_clk` at 1 MHz.
 
 ## Logic flow
 
