@@ -32,6 +32,11 @@ SOURCES = {
     "flow_hold_slack": "stock OpenROAD flow",
 }
 
+# The state a row's figure was taken in, where the macro as built holds another.
+CONDITIONS = {
+    "gated_current": "every column select held low",
+}
+
 
 def read_values(path):
     values = {}
@@ -92,6 +97,8 @@ def table(specs, values, run):
             value, where = "not measured", ""
         else:
             value, where = value_text(spec, found)
+            if name in CONDITIONS:
+                value = f"{value} ({CONDITIONS[name]})"
         stretch = " (stretch)" if spec.get("stretch") else ""
         lines.append(f"| {name}{stretch} | {limit_text(spec)} | {value} | {where} | "
                      f"{SOURCES.get(name, 'unknown')} | {run} |")

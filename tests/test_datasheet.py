@@ -43,3 +43,10 @@ def test_missing_values_table_fails(tmp_path):
 def test_datasheet_without_section_fails():
     with pytest.raises(ValueError):
         datasheet.insert("# datasheet\n", "| rows |")
+
+
+def test_a_row_taken_in_another_state_says_so():
+    specs = [{"name": "gated_current", "max": 20, "unit": "%"}, STANDBY]
+    rows = datasheet.table(specs, {"gated_current": [("ff", 4.5345)], "standby": [("ff", 0.66)]}, "run")
+    assert "| 4.5345 % (every column select held low) | ff |" in rows
+    assert "| 0.66 nW | ff |" in rows

@@ -36,7 +36,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of 567de02 w
 | standby | at most 50 nW | 0.66 nW | ff | extracted detector | standby bench (also in `signoff/detector.toml`) |
 | mean_current | at most 2 uA | 1.77 uA | tt | extracted detector | evaluate bench |
 | model_agreement | at most 10% | 0.77% (VGND 21.1, 51.6 and 183.7 mV from transistors at 2, 5 and 20 us, 21.0, 51.3 and 182.3 mV from the model) | tt, 70 C | model against schematic bank | model bench |
-| gated_current (stretch) | at most 20% | 4.5% | ff | schematic | gated bench |
+| gated_current (stretch) | at most 20% | 4.5% (every column select held low) | ff | schematic | gated bench |
 | logic_bench | 0 failures | 0 of 6719 checks | | RTL and model | logic bench |
 | trim_search_bench | 0 failures | 0 of 2261 checks, 44 model offsets across and beyond the trim range, `done` within 7 periods | | RTL and model | logic bench |
 | logic_reset | 0 unknown outputs | 0 | | mapped netlist, kit cell models | reset bench |

@@ -100,7 +100,7 @@ Once `valid` falls while the bank is asleep, the detector stops evaluating until
 | standby | at most 50 nW | 0.66405 nW | ff | extracted detector | CI of 567de02 |
 | mean_current | at most 2 uA | 1.7669 uA | tt | extracted detector | CI of 567de02 |
 | model_agreement | at most 10 % | 0.7691 % | tt temp=70 | model against schematic bank | CI of 567de02 |
-| gated_current (stretch) | at most 20 % | 4.5345 % | ff | schematic | CI of 567de02 |
+| gated_current (stretch) | at most 20 % | 4.5345 % (every column select held low) | ff | schematic | CI of 567de02 |
 | logic_bench | at most 0 | 0 | tt | RTL and model | CI of 567de02 |
 | trim_search_bench | at most 0 | 0 | tt | RTL and model | CI of 567de02 |
 | logic_reset | at most 0 | 0 | tt | mapped netlist, kit cell models | CI of 567de02 |
@@ -149,7 +149,7 @@ The power bench runs the bank at a gmin of 1e-15 S. The break-even sleep time is
 | sf, 70 C | 7.8 nA | 1.3 nA | 2.56 pJ | 8.50 ms | 2.1 s |
 | fs, 70 C | 672 nA | 13 nA | 2.56 pJ | 15.5 us | 55 us |
 
-The bank currents and trips come from the model bench, which also runs the bank at a gmin of 1e-15 S, through `make model_records` on the tree of 392c4f5 (`doc/records/breakeven.csv`). The gated current is the one at VGND's saturation, reached long after the trip. The energy per evaluation comes from the power bench of the CI run of 567de02 at tt and ff, and at ss, sf and fs is tt's scaled by the square of the supply.
+The bank currents and trips come from the model bench, which also runs the bank at a gmin of 1e-15 S, through `make model_records` on the tree of 392c4f5 (`doc/records/breakeven.csv`), with every column select held low, while the logic holds one high asleep. The gated current is the one at VGND's saturation, reached long after the trip. The energy per evaluation comes from the power bench of the CI run of 567de02 at tt and ff, and at ss, sf and fs is tt's scaled by the square of the supply.
 
 ## Evaluation clock
 
