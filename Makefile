@@ -70,10 +70,12 @@ eval_clk_long: build
 model_records: build
 	$(PYTHON) scripts/model_records.py
 
-# Datasheet rows and plots from a sign-off run of signoff/bomret.toml, named by RUN.
+# Datasheet rows and plots from a sign-off run of signoff/bomret.toml, named by RUN; ROWS, where set,
+# replaces only those rows.
 RUN ?= the working tree
+ROWS ?=
 datasheet:
-	$(PYTHON) scripts/datasheet.py build/signoff/bomret/spec/values.csv "$(RUN)"
+	$(PYTHON) scripts/datasheet.py build/signoff/bomret/spec/values.csv "$(RUN)" $(if $(ROWS),--rows $(ROWS))
 
 clean:
 	rm -rf build

@@ -121,9 +121,9 @@ module bomret_model #(
   end
 
   // FOOTER TURN-OFF
-  // As the footer switches turn off, their channel and overlap charge lands
-  // on VGND, where the reservoir is still below threshold: a step of
-  // v_turnoff (negative) each time footer_on leaves 1. footer_was starts from
+  // The footer switches' channel and overlap charge lands on VGND as they
+  // turn off, while the reservoir is still below threshold, so VGND steps by
+  // v_turnoff (negative) each time footer_on leaves 1. footer_was is set from
   // footer_on as the parameters load, at time zero.
   always @(footer_on) begin
     if (footer_was && footer_on !== 1'b1 && !force_en) v = v + v_turnoff;

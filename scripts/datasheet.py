@@ -112,17 +112,42 @@ def insert(text, rows):
     return pattern.sub(lambda _: f"{BEGIN}\n{rows}\n{END}", text)
 
 
+def current_rows(text):
+    """The generated table in `text`, as its lines."""
+    found = re.search(re.escape(BEGIN) + r"\n(.*?)\n" + re.escape(END), text, re.S)
+    if not found:
+        raise ValueError("the datasheet has no generated rows section")
+    return found.group(1).splitlines()
+
+
+def merge(old, new, names):
+    """The table `old` with the rows of `names` taken from `new`; both tables must hold the same rows."""
+    def key(line):
+        return line.split("|")[1].strip().removesuffix(" (stretch)")
+
+    if [key(line) for line in old] != [key(line) for line in new]:
+        raise ValueError("the datasheet's table and the new one hold different rows; regenerate it whole")
+    unknown = set(names) - {key(line) for line in new[2:]}
+    if unknown:
+        raise ValueError(f"no row {', '.join(sorted(unknown))} in the table")
+    return [fresh if key(fresh) in names else kept for kept, fresh in zip(old, new)]
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("values", help="spec/values.csv of a sign-off run of signoff/bomret.toml")
     parser.add_argument("run", help="how the run is named in the table, such as 'CI of 2d84f2e'")
+    parser.add_argument("--rows", nargs="+", help="replace only these rows, keeping the others and their runs")
     args = parser.parse_args()
     specs = tomllib.loads(LIMITS.read_text())["spec"]
     missing = [spec["name"] for spec in specs if spec["name"] not in SOURCES]
     if missing:
         sys.exit(f"no source named for {', '.join(missing)}")
+    text = DATASHEET.read_text()
     rows = table(specs, read_values(args.values), args.run)
-    DATASHEET.write_text(insert(DATASHEET.read_text(), rows))
+    if args.rows:
+        rows = "\n".join(merge(current_rows(text), rows.splitlines(), args.rows))
+    DATASHEET.write_text(insert(text, rows))
 
 
 if __name__ == "__main__":

@@ -50,3 +50,24 @@ def test_a_row_taken_in_another_state_says_so():
     rows = datasheet.table(specs, {"gated_current": [("ff", 4.5345)], "standby": [("ff", 0.66)]}, "run")
     assert "| 4.5345 % (every column select held low) | ff |" in rows
     assert "| 0.66 nW | ff |" in rows
+
+
+def test_merge_replaces_only_the_named_rows():
+    specs = [{"name": "gated_current", "max": 20, "unit": "%", "stretch": True}, STANDBY]
+    old = datasheet.table(specs, {"gated_current": [("ff", 4.5)], "standby": [("ff", 0.66)]}, "old").splitlines()
+    new = datasheet.table(specs, {"gated_current": [("ff", 5.1)], "standby": [("ff", 0.70)]}, "new").splitlines()
+    merged = datasheet.merge(old, new, ["standby"])
+    assert merged[2] == old[2] and merged[3] == new[3]
+    merged = datasheet.merge(old, new, ["gated_current"])
+    assert merged[2] == new[2] and merged[3] == old[3]
+    with pytest.raises(ValueError):
+        datasheet.merge(old, new, ["wake"])
+    with pytest.raises(ValueError):
+        datasheet.merge(old[:3], new, ["standby"])
+
+
+def test_current_rows_are_read_back():
+    text = f"# datasheet\n{datasheet.BEGIN}\n| a |\n| b |\n{datasheet.END}\n"
+    assert datasheet.current_rows(text) == ["| a |", "| b |"]
+    with pytest.raises(ValueError):
+        datasheet.current_rows("# datasheet\n")
