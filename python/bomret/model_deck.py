@@ -247,8 +247,11 @@ def held_rate(values, label):
 # REFERENCE
 
 def reference_control(wave_file, vdd):
-    """The awake bank gated by footer_on falling at GATE_AT, as the logic gates it; VGND at each sample
-    after footer_on crosses VDD/2, and VGND against the time after that crossing into `wave_file`."""
+    """The awake bank gated by footer_on falling at GATE_AT, as the logic gates it.
+
+    VGND is sampled at each time after footer_on crosses VDD/2 and written
+    against the time after that crossing into `wave_file`.
+    """
     lines = [
         "set wr_singlescale",
         "set wr_vecnames",

@@ -99,7 +99,7 @@ Once `valid` falls while the bank is asleep, the detector stops evaluating until
 | wake | at most 20 ns | 1.3595 ns | ss | schematic | CI of 567de02 |
 | standby | at most 50 nW | 0.66405 nW | ff | extracted detector | CI of 567de02 |
 | mean_current | at most 2 uA | 1.7669 uA | tt | extracted detector | CI of 567de02 |
-| model_agreement | at most 10 % | 0.7691 % | tt temp=70 | model against schematic bank | CI of 567de02 |
+| model_agreement | at most 10 % | 1.492 % | tt temp=70 | model against schematic bank | clean-clone run of 6cf1825 |
 | gated_current (stretch) | at most 20 % | 4.5345 % (every column select held low) | ff | schematic | CI of 567de02 |
 | logic_bench | at most 0 | 0 | tt | RTL and model | CI of 567de02 |
 | trim_search_bench | at most 0 | 0 | tt | RTL and model | CI of 567de02 |
@@ -194,7 +194,7 @@ The test-mode unit lowers every tap by 0.4 to 0.6 of a step, so the search, whic
 
 ![VGND against time after gating, model and transistors](vgnd_model.png)
 
-VGND after gating at tt and 70 C, from the model bench of the CI run of 567de02. The trip over every sample below comes from the trim bench of the same run.
+VGND after `footer_on` falls at tt and 70 C, from the model bench of the clean-clone run of 6cf1825. The footer's turn-off charge steps VGND 5.25 mV below ground, and the model takes that step from a short transient at each corner. The trip over every sample below comes from the trim bench of the same run, whose figures equal those of the CI run of 567de02.
 
 ![Trip against corner, trimmed and untrimmed](trip_corners.png)
 

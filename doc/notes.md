@@ -207,4 +207,6 @@ Levers tried and dropped, each on one whole-circuit deck:
 
 The project's CI ran d52bdea on a clean clone in 3508 s (58.5 minutes) with 381 minutes of user and 4.7 of system CPU time, and its sampler read 16.6 GB in use on the machine at the peak, 16.2 GB of it held by CI's own processes. That run failed at its very end, in the planted footer fault, which voided the wake run instead of failing it (section Design failures). The clean-clone run of 567de02 here, with that repaired, passed: SIGNOFF OPEN for the macro with trip_delay alone open, and SIGNOFF PASS for the drawn detector. It took 4149 s and 445 CPU minutes, because the first sizing runs of the drowsy clamp (about 40 bank simulations, up to six at once) ran beside it, and the machine peaked at 21.7 GB, against 15.4 GB held by CI. Its longest single simulation was the tt checkerboard of the retention bench, 19.0 minutes of wall time and 16.7 of CPU.
 
+The clean-clone run of 6cf1825 took 8198 s with 851 minutes of user and 7.8 of system CPU time, and the sampler read 17.1 GB in use at the peak. Every bench that it shares with d52bdea ran the same decks, and took 2.1 to 2.8 times the CPU (retention 269 against 132 minutes, trim 218 against 77, margin 165 against 79, sense_ramp 111 against 41), so the machine was about 2.3 times slower per CPU second that day. The ss run of the retention bench passed its 60-minute time-out and the ss run of sense_ramp its 45 minutes, which left function_corners, the sense_ramp rows and first_access without a value at ss, and the verdict was SIGNOFF FAIL. Run alone afterwards on the same tree, the ss retention bench read 0 bit errors with `valid` held in both patterns (1743 and 1765 CPU seconds) and the ss sense_ramp bench met its three rows and first_access (1492 CPU seconds). The project's CI run of fd9aace, with the same benches, passed in 3772 s.
+
 CI misses its 30-minute aim by about half. Its whole-circuit simulations need about 208 CPU minutes (retention 132, sense_ramp 41, eval_clk_stopped 19, power 12, read_timing 4), which five slots cannot get through in under about 42 minutes, and the whole run needs about 378 CPU minutes, 47 minutes on eight cores at full use. Three quarters of a whole-circuit run are its 128 accesses at 50 MHz, which the locked function rows ask for at every corner, so 30 minutes would need whole-circuit rows at fewer corners than the specification locks.
