@@ -57,9 +57,7 @@ def main():
             raise BenchError(f"operating point: {name} split by {values[name]:.4f} V only")
     vsat = values["vsat"]
     r_footer = fit.resistance(plan.FOOTER_INJECT, values["footer_vgnd_inject"], values["footer_vgnd"])
-    if not plan.GATE_AT * 1e9 < values["turnoff_ns"] < plan.GATE_AT * 1e9 + 10:
-        raise BenchError(f"turn-off: footer_on crossed VDD/2 at {values['turnoff_ns']:g} ns, "
-                         "not within 10 ns of its edge")
+    plan.check_gate(values["turnoff_ns"], "turn-off")
 
     # HELD LEVELS
     runs = [(f"level{k}", share * vsat) for k, share in enumerate(LEVELS)] + [("trip", plan.TRIP_LEVEL * vdd)]
@@ -98,9 +96,7 @@ def main():
                                                plan.reference_control("reference.txt", vdd),
                                                [".save v(vgnd) v(footer_on)"]),
                                      folder, "reference"), "reference")
-        gate_ns = printed(log, "gate_ns")
-        if not plan.GATE_AT * 1e9 < gate_ns < plan.GATE_AT * 1e9 + 10:
-            raise BenchError(f"reference: footer_on crossed VDD/2 at {gate_ns:g} ns, not within 10 ns of its edge")
+        plan.check_gate(printed(log, "gate_ns"), "reference")
         transistors = [printed(log, f"vgnd_{us}us") for us in plan.SAMPLES_US]
         output = plan.run_model(ROOT, folder, "tb_gated")
         model = [printed(output, f"vgnd_{us}us") for us in plan.SAMPLES_US]

@@ -256,3 +256,14 @@ def test_decisions_read_in_order_and_valid_fell():
 def test_no_decision_or_a_garbled_output_fails(text):
     with pytest.raises(fit.ModelError):
         plan.read_decisions(text)
+
+
+def test_footer_on_must_cross_soon_after_its_edge():
+    plan.check_gate(plan.GATE_AT * 1e9 + 0.3, "reference")
+    for late in (plan.GATE_AT * 1e9 - 0.3, plan.GATE_AT * 1e9 + 10.5, -1e9):
+        with pytest.raises(BenchError, match="reference"):
+            plan.check_gate(late, "reference")
+    lines = plan.gate_lines("gate", 1.8)
+    assert lines[0] == "let gate_at = -1"
+    assert "when v(footer_on)=0.900000 fall=1" in lines[1]
+    assert lines[2] == "let gate_ns = 1e9 * gate_at"

@@ -34,6 +34,7 @@ HOLD_ITEMS = ("inflow", "early", "late", "cap", "supply", "split")
 GATE_AT = 100e-9            # footer_on falls here in the turn-off run and the reference, from awake
 TURNOFF_WINDOW = 20e-9      # after footer_on crosses VDD/2, where the lowest VGND is the turn-off step
 GATE_EDGE = 100e-12         # of the source into the footer_on cell
+GATE_LATE = 10e-9           # footer_on must cross VDD/2 within this of its source edge
 REFERENCE = 20e-6           # after footer_on crosses VDD/2
 SAMPLES_US = (2, 5, 20)
 
@@ -167,17 +168,28 @@ def operating_control(cells, latches, vdd):
         "alterparam gating = 1",
         "reset",
         f"tran 0.1n {(GATE_AT + 2 * TURNOFF_WINDOW) * 1e9:g}n",
-        "let turnoff_at = -1",
-        f"meas tran turnoff_at when v(footer_on)={vdd / 2:.6f} fall=1",
+        *gate_lines("turnoff", vdd),
         f"meas tran turnoff_before avg v(vgnd) from={(GATE_AT - 30e-9) * 1e9:g}n to={GATE_AT * 1e9:g}n",
         f"let turnoff_end = turnoff_at + {TURNOFF_WINDOW:g}",
         "meas tran turnoff_low min v(vgnd) from=$&turnoff_at to=$&turnoff_end",
-        "let turnoff_ns = 1e9 * turnoff_at",
         "let v_turnoff = turnoff_low - turnoff_before",
     ]
     lines += split_lines("turnoff_cells", cells)
     lines += [f'echo "{name} = $&{name}"' for name in ("turnoff_ns", "v_turnoff", "turnoff_cells")]
     return "\n".join(lines)
+
+
+def gate_lines(name, vdd):
+    """Control lines that set `name`_at (s) and `name`_ns to where footer_on first falls through VDD/2."""
+    return [f"let {name}_at = -1", f"meas tran {name}_at when v(footer_on)={vdd / 2:.6f} fall=1",
+            f"let {name}_ns = 1e9 * {name}_at"]
+
+
+def check_gate(crossed_ns, run):
+    """A footer_on that did not cross VDD/2 within GATE_LATE of its source edge fails the run."""
+    if not GATE_AT * 1e9 < crossed_ns < (GATE_AT + GATE_LATE) * 1e9:
+        raise BenchError(f"{run}: footer_on crossed VDD/2 at {crossed_ns:g} ns, "
+                         f"not within {GATE_LATE * 1e9:g} ns of its edge")
 
 
 # HELD LEVELS
@@ -260,9 +272,7 @@ def reference_control(wave_file, vdd):
         "reset",
         "* the step is bounded, since long gated transients showed false spikes on VGND",
         f"tran 10n {(GATE_AT + REFERENCE) * 1e6 + 0.1:g}u 0 10n",
-        "let gate_at = -1",
-        f"meas tran gate_at when v(footer_on)={vdd / 2:.6f} fall=1",
-        "let gate_ns = 1e9 * gate_at",
+        *gate_lines("gate", vdd),
         'echo "gate_ns = $&gate_ns"',
     ]
     for us in SAMPLES_US:
