@@ -54,12 +54,16 @@ def used_mb(meminfo_text):
 
 
 def run_folder(cwd, root):
-    """What a process working in `cwd` belongs to: its sign-off run folder (CONFIG/spec/BENCH/RUN), the
-    configuration's folder, or "other" elsewhere under the project `root`; None outside the project."""
+    """What a process working in `cwd` belongs to: its sign-off run folder (CONFIG/spec/BENCH/RUN), a
+    shared run (shared/DECK/KEY, by the deck in its place), the configuration's folder, or "other"
+    elsewhere under the project `root`; None outside the project."""
     try:
         parts = pathlib.Path(cwd).relative_to(root).parts
     except ValueError:
         return None
+    if parts[:2] == ("build", "shared") and len(parts) >= 3:
+        decks = sorted(path.stem for path in (pathlib.Path(root) / "build/shared" / parts[2]).glob("*.sp"))
+        return f"shared/{decks[0] if decks else 'deck'}/{parts[2]}"
     if parts[:2] != ("build", "signoff") or len(parts) < 3:
         return "other"
     parts = parts[2:]
@@ -121,6 +125,8 @@ def sample(root, out, interval):
 # TABLE
 def bench_of(folder):
     parts = folder.split("/")
+    if len(parts) == 3 and parts[0] == "shared":
+        return f"shared {parts[1]}"
     return f"{parts[0]} {parts[2]}" if len(parts) == 4 and parts[1] == "spec" else folder
 
 

@@ -51,6 +51,16 @@ def test_processes_are_booked_to_their_run_folder(cwd, folder):
     assert ci_costs.run_folder(cwd, pathlib.Path("/p")) == folder
 
 
+def test_a_shared_run_is_booked_by_its_deck(tmp_path):
+    place = tmp_path / "build/shared/0a1b"
+    place.mkdir(parents=True)
+    assert ci_costs.run_folder(place, tmp_path) == "shared/deck/0a1b"
+    (place / "power.sp").write_text("")
+    assert ci_costs.run_folder(place, tmp_path) == "shared/power/0a1b"
+    assert ci_costs.bench_of("shared/power/0a1b") == "shared power"
+    assert ci_costs.bench_of("bomret/spec/power/ff") == "bomret power"
+
+
 # TABLE
 def rows(peaks):
     return [{"run": f"bomret/spec/trim/tt_sample_{k}", "start_s": "0", "wall_s": "120", "cpu_s": "60",

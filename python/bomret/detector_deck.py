@@ -2,7 +2,7 @@ import math
 import os
 
 from bomret.model_fit import tap
-from bomret.run import BenchError, ngspice, printed
+from bomret.run import BenchError, ngspice, ngspice_together, printed
 from bomret.trip import crossing_time, crossing_times, decided_trip, index_at, value_at
 from bomret.waveform import WaveformError, read_wrdata
 
@@ -237,10 +237,10 @@ def ramps(corner, root, plans, name):
     """
     vdd, temp = corner["vdd"], corner["temp"]
     # The record ends 0.9 periods after the ramp, before the last decision's outcome is read, hence the one more.
-    control = [ramp_control(vdd, temp, code, f"{bottom:.6f}", math.ceil((top - bottom) / rate - 1e-9) + 1, rate,
-                            f"{label}_{name}.txt")
-               for label, (code, bottom, top, rate) in plans.items()]
-    ngspice(deck("ramps", corner, root, "\n".join(control), SAVED), corner["dir"], name)
+    # Each ramp is a deck of its own, so that the margin bench shares the trim bench's ramp of the trimmed code.
+    ngspice_together([(deck("ramps", corner, root, ramp_control(
+        vdd, temp, code, f"{bottom:.6f}", math.ceil((top - bottom) / rate - 1e-9) + 1, rate, f"{label}_{name}.txt"),
+        SAVED), f"{label}_{name}") for label, (code, bottom, top, rate) in plans.items()], corner["dir"], shared=True)
     found, missed = {}, []
     for label in plans:
         try:
@@ -271,7 +271,7 @@ def trim_and_ramp(corner, root, untrimmed_code=None, name="trim"):
     so the trip of a code is predicted to lie the taps' difference from it.
     """
     log = ngspice(deck("trim search", corner, root, search_control(), SEARCH_SAVED, cone="search"),
-                  corner["dir"], f"{name}_search")
+                  corner["dir"], f"{name}_search", shared=True)
     code = searched(log)
     clear_failures = int(printed(log, "test_clear_failures"))
     numbers = {"trimmed": code}
@@ -308,7 +308,7 @@ def search_code(corner, root, name="search"):
     The delay is None when no trial was kept (code 0).
     """
     log = ngspice(deck("trim search", corner, root, search_control(), SEARCH_SAVED, cone="search"),
-                  corner["dir"], name)
+                  corner["dir"], name, shared=True)
     code = searched(log)
     return code, (printed(log, "decide_s") if code else None)
 

@@ -171,7 +171,7 @@ The project needs the SKY130 kit under `$PDK_ROOT`, ngspice, Magic, Yosys with `
 | `make model_records` | the model bench at every corner and at 0, 27 and 70 C, then the retention window and the break-even sleep time through the model, and the first decision with a slow `eval_clk` at ff and 70 C, into `doc/records/` |
 | `make datasheet RUN=...` | the datasheet's table of rows from `build/signoff/bomret`, named by `RUN` (with `ROWS=...` only those rows); `scripts/plot_datasheet.py` draws its plots from the same run and the records |
 
-CI runs `.ci/run`, which installs what it needs, runs `make test` and then `signoff run` on each configuration in `signoff/`. A sampler (`scripts/ci_costs.py`) runs beside it and prints, at the end, the CPU minutes, wall time and peak memory of every bench and the machine's peak memory. Every ngspice run also books its CPU seconds and peak memory in `costs.txt` of its run folder.
+CI runs `.ci/run`, which installs what it needs, runs `make test` and then `signoff run` on the configurations in `signoff/`, side by side. A sampler (`scripts/ci_costs.py`) runs beside it and prints, at the end, the CPU minutes, wall time and peak memory of every bench and the machine's peak memory. Every ngspice run also books its CPU seconds and peak memory in `costs.txt` of its run folder.
 
 ## CI
 
@@ -202,7 +202,7 @@ CI misses its 30-minute aim. About two thirds of its CPU go into the retention, 
 | `flow/` | the script, configuration and constraints that take the logic through the stock OpenROAD flow |
 | `scripts/` | synthesis and conversion of the logic to SPICE netlists of kit cells (the whole logic, the cone that drives the detector, and both with `test` held low), the model records, the trip spread table, the datasheet's table and plots, and the CI sampler |
 | `benches/` | ngspice decks and command benches for every row |
-| `python/bomret/` | deck writers and measurement code used by the benches (trip extractor, kick, flip finder, noise and charge arithmetic), and the runner that gives each simulation its slot |
+| `python/bomret/` | deck writers and measurement code used by the benches (trip extractor, kick, flip finder, noise and charge arithmetic), and the runner that gives each simulation its slot and shares a run between benches that simulate the same deck |
 | `tests/` | unit tests, the logic testbench, the cases they read, and the planted faults (`tests/faults/`, patches that sign-off applies to a copy) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `crossings/` | the configuration and script of the crossing runs, and the configuration of the long holds |
