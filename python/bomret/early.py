@@ -1,16 +1,9 @@
-"""The whole-circuit simulations of the power, eval_clk_stopped and sense_ramp benches.
-
-Sign-off starts benches in the order of the specification's rows, so these benches would start
-their simulations last, after the trim and margin runs, and their 15- to 25-minute runs would set
-the end of CI. Each is therefore built here, and the retention bench, which sign-off starts first,
-starts the ones due at its corner as shared runs (bomret.run). The bench itself builds the same
-deck later and finds the run done, or waits for it, and reads its records as its own.
-"""
 import os
 
 from bomret import power_deck, whole_deck
 from bomret.run import includes
 
+# BLOCKS
 # test stays low through the stopped-clock and ramp runs, so their logic is the netlist without
 # the search's registers, which sit in reset then. The power run reports the logic's current, so
 # it keeps the whole netlist.
@@ -20,12 +13,17 @@ RAMP_BLOCKS = ["build/logic/bomret_logic_use.spice", "spice/array.spice", "spice
                "spice/bomret.spice"]
 TOP = "spice/bomret.spice"
 STOPS = {"high": 1, "low": 0}
-# The corners of each bench's rows in signoff/bomret.toml. A corner left out here only starts later.
+
+# EARLY RUNS
+# Sign-off starts benches in the order of the rows, so these benches would start their 15- to
+# 25-minute runs after the trim and margin runs, at the end of CI. The retention bench, which starts
+# first, runs the ones due at its corner as shared runs, and each bench later reads its own.
+# The corners follow each bench's rows. A corner left out here only starts later.
 DUE = {"power": ("tt", "ff"), "eval_clk_stopped": ("ff",), "sense_ramp": ("tt", "ss", "ff", "sf", "fs")}
 
 
 def stopped_gate():
-    """20 us in CI, the specification's gating window; BOMRET_GATED_US sets a longer one outside CI.
+    """20 us in CI, the specification's gating window. BOMRET_GATED_US sets a longer one outside CI.
 
     At ff the VGND reservoir keeps VGND below the trip for about 36 us, so the loss while valid
     reads 1 only shows with a longer gate (120 us).
@@ -61,7 +59,7 @@ BUILDERS = {"power": power, "eval_clk_stopped": stopped, "sense_ramp": ramp}
 
 
 def due(corner, root, code):
-    """[(deck, name)] of every run above that is due at this corner; none for a mismatch sample."""
+    """[(deck, name)] of every run above that is due at this corner, and none for a mismatch sample."""
     if corner["seed"]:
         return []
     return [run for bench, corners in DUE.items() if corner["corner"] in corners

@@ -16,18 +16,19 @@ class BenchError(RuntimeError):
 
 
 # SLOTS
-# Sign-off runs as many benches at once as the machine has cores, and a bench may start two
+# Sign-off runs as many benches at once as the machine has cores, and a bench may start several
 # simulations. Every simulation therefore takes one of CPU_SLOTS, and a whole-circuit one, which
 # holds 2.3 to 2.6 GB, also one of WHOLE_SLOTS first, which keeps the peak inside 19 GB.
 SLOTS = pathlib.Path(__file__).resolve().parents[2] / "build" / "slots"
+WHOLE_SLOTS = int(os.environ.get("BOMRET_WHOLE_SLOTS", "5"))
+CPU_SLOTS = int(os.environ.get("BOMRET_CPU_SLOTS", str(os.cpu_count() or 1)))
+SLOT_POLL = 2.0             # seconds between tries for a free slot
+
 # SHARED RUNS
 # Benches that run the very same deck share one run: the margin bench's search and ramps of a die
 # are the trim bench's, and every whole-circuit bench at a corner runs the nominal die's search.
 # A shared run is kept under build/shared by a digest of everything that ngspice reads.
 SHARED = SLOTS.parent / "shared"
-WHOLE_SLOTS = int(os.environ.get("BOMRET_WHOLE_SLOTS", "5"))
-CPU_SLOTS = int(os.environ.get("BOMRET_CPU_SLOTS", str(os.cpu_count() or 1)))
-SLOT_POLL = 2.0             # seconds between tries for a free slot
 
 
 def environment():
@@ -126,7 +127,7 @@ def _expanded(text, kit, memo, depth=0):
         if not pathlib.Path(path).is_absolute():
             raise BenchError(f"a shared deck includes {path} by a relative path")
         if pathlib.Path(path).resolve().is_relative_to(kit):
-            # the kit's model files include their neighbours; they are taken as they are
+            # the kit's model files include their neighbours, and the kit does not change
             lines.append(f".kit {_file_digest(path, memo)} {section or ''}".strip())
         elif section is not None:
             raise BenchError(f"a .lib section outside the kit cannot be shared: {line}")

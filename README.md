@@ -23,7 +23,7 @@ bomret is a hard macro for SKY130 microcontrollers. It holds a 256-bit SRAM bank
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of 567de02 with an empty HOME on 2026-12-26, which ran `signoff run` on `signoff/bomret.toml` over every corner and sample and on `signoff/detector.toml` (see CI below for its time). The bank and the logic are simulated from their schematics and the detector from its capacitance extraction in every bench but the noise estimate. Sign-off prints these rows as "on the schematic" because the kit's standard cells in the benches are simulated from their netlists. The verdict was SIGNOFF OPEN for the macro, where every row was met except trip_delay (out of reach, see below), and SIGNOFF PASS for the drawn detector alone. The model_agreement row alone comes from the clean-clone run of 6cf1825, whose model bench gates the bank by `footer_on` falling (see CI for that run). The datasheet (`doc/datasheet.md`) gives the same rows for a chip team.
+Every figure below comes from one run of `.ci/run` on a clean clone of a1727ae with an empty HOME on 2026-12-27, which ran `signoff run` on `signoff/bomret.toml` over every corner and sample and on `signoff/detector.toml` (see CI below for its time). The bank and the logic are simulated from their schematics and the detector from its capacitance extraction in every bench but the noise estimate. Sign-off prints these rows as "on the schematic" because the kit's standard cells in the benches are simulated from their netlists. The verdict was SIGNOFF OPEN for the macro, where every row was met except trip_delay (out of reach, see below), and SIGNOFF PASS for the drawn detector alone. The datasheet (`doc/datasheet.md`) gives the same rows for a chip team.
 
 | Row | Limit | Value | Corner | Source | Run |
 |---|---|---|---|---|---|
@@ -35,7 +35,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of 567de02 w
 | wake | at most 20 ns | 1.36 ns | ss | schematic | wake bench |
 | standby | at most 50 nW | 0.66 nW | ff | extracted detector | standby bench (also in `signoff/detector.toml`) |
 | mean_current | at most 2 uA | 1.77 uA | tt | extracted detector | evaluate bench |
-| model_agreement | at most 10% | 1.49% (VGND 16.16, 47.04 and 180.96 mV from transistors at 2, 5 and 20 us after `footer_on` falls, 15.92, 46.46 and 178.56 mV from the model), from the clean-clone run of 6cf1825 | tt, 70 C | model against schematic bank | model bench |
+| model_agreement | at most 10% | 1.49% (VGND 16.16, 47.04 and 180.96 mV from transistors at 2, 5 and 20 us after `footer_on` falls, 15.92, 46.46 and 178.56 mV from the model) | tt, 70 C | model against schematic bank | model bench |
 | gated_current (stretch) | at most 20% | 4.5% (every column select held low) | ff | schematic | gated bench |
 | logic_bench | 0 failures | 0 of 6719 checks | | RTL and model | logic bench |
 | trim_search_bench | 0 failures | 0 of 2261 checks, 44 model offsets across and beyond the trim range, `done` within 7 periods | | RTL and model | logic bench |
@@ -175,21 +175,21 @@ CI runs `.ci/run`, which installs what it needs, runs `make test` and then `sign
 
 ## CI
 
-The macro's own key figures beside its rows are CI's wall time and peak memory, against an aim of 30 minutes and a ceiling of 19 GB on eight cores. A whole-circuit simulation holds about 2.3 GB (2.5 GB where it carries the whole logic), and sign-off runs eight benches at once, some of which start two simulations. Every simulation therefore takes one of eight CPU slots and a whole-circuit one also one of five whole-circuit slots, lock files under `build/slots/` (`python/bomret/run.py`).
+The macro's own key figures beside its rows are CI's wall time and peak memory, against an aim of 30 minutes and a ceiling of 19 GB on eight cores. A whole-circuit simulation holds about 2.3 GB (2.5 GB where it carries the whole logic), and sign-off runs eight benches at once, some of which start several simulations. Every simulation therefore takes one of eight CPU slots and a whole-circuit one also one of five whole-circuit slots, lock files under `build/slots/` (`python/bomret/run.py`). Benches that simulate the very same deck share one run under `build/shared/`, so the margin bench reads the trim bench's searches and ramps, and the whole-circuit benches at a corner share the nominal die's search. Sign-off starts benches in the order of the rows, the specification's first, so the retention bench also starts the whole-circuit runs of the power, eval_clk_stopped and sense_ramp benches that are due at its corner (`python/bomret/early.py`), and those benches read them when their turn comes.
 
 | Figure | Value | Run |
 |---|---|---|
+| wall time | 95.7 minutes (5743 s), passed | clean-clone run of a1727ae |
+| CPU time | 745 minutes (738 user, 7.1 system) | clean-clone run of a1727ae |
+| peak memory in use on the machine | 17.4 GB, 17.1 GB of it held by CI | clean-clone run of a1727ae, sampler |
+| longest single simulation | 27.0 minutes (26.8 CPU minutes), retention at tt, checkerboard | clean-clone run of a1727ae |
 | wall time | 58.5 minutes (3508 s) | project's CI run of d52bdea |
-| CPU time | 386 minutes (381 user, 4.7 system) | project's CI run of d52bdea |
-| peak memory in use on the machine | 16.6 GB, 16.2 GB of it held by CI | project's CI run of d52bdea, sampler |
-| longest single simulation | 19.0 minutes (16.7 CPU minutes), retention at tt, checkerboard | clean-clone run of 567de02, with other simulations beside it |
 | wall time | 62.9 minutes (3772 s), passed | project's CI run of fd9aace |
+| wall time | over its 7200 s, stopped | project's CI run of 79d5a4c |
 
-The project's CI run of d52bdea ran the same simulations as 567de02, whose only change is the start of the wake deck, and failed at its end on the planted footer fault (`doc/notes.md`, section Design failures). The clean-clone run of 567de02 passed, in 69.2 minutes with sizing simulations of the drowsy clamp beside it.
+The machine has run slower since 6cf1825. The ten retention simulations took 247 CPU minutes in the run of a1727ae against 132 in the project's CI run of d52bdea, with the same decks. The project's CI of 79d5a4c did not finish inside its 7200 s, and the clean-clone run of 6cf1825 here took 8198 s. Shared and early runs cut the run of a1727ae to 745 CPU minutes, against 890 for 6cf1825, and its end is now set by its CPU time over eight cores rather than by whole-circuit runs started late (`doc/notes.md`, section CI budget).
 
-The clean-clone run of 6cf1825 here failed by time-out alone. The machine ran about 2.3 times slower per CPU second than in the runs above: unchanged benches took 2.1 to 2.8 times their CPU of d52bdea (trim 218 against 77 CPU minutes, margin 165 against 79), and the whole run 8198 s and 890 CPU minutes, with a peak of 17.1 GB in use. At ss the retention bench passed its 60 minutes and the sense_ramp bench its 45, so function_corners, the three sense_ramp rows and first_access gave no value there. Every other row was met except trip_delay (out of reach), the planted faults were caught (2 of 2) and the detector passed. The two ss benches were then run alone on the same tree (`signoff sim` at ss): 0 bit errors with `valid` held in both retention patterns (29.5 minutes a simulation), and the sense_ramp rows and first_access met (24.9 minutes).
-
-CI misses its 30-minute aim. About two thirds of its CPU go into the retention, trim and margin benches, which keep every corner and sample, and the whole-circuit simulations of the retention, sense_ramp, stopped-clock, power and read-timing benches need about 208 CPU minutes that at most five at once can share. The measured table and the levers that were tried are in `doc/notes.md` (section CI budget).
+CI misses its 30-minute aim. Whole-circuit simulations take about 410 of its 745 CPU minutes, and at most five of them can run at once.
 
 ## Layout of the repository
 

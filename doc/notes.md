@@ -34,6 +34,7 @@ Each entry gives what failed, why, and what was changed.
 - **A solver step across a trip at fs (open in this tree).** In the CI runs of d52bdea and 567de02 the fs checkerboard run of the retention bench woke the bank 16.5 us after sleep with `valid` still at 1 afterwards, and the bench counted no fall of `valid`. The same deck with its waveforms saved showed the comparator resolving toward `above` at 17.880 us and the next accepted time point 1.3 ns later with `sleep_q` cleared and the footer on, while `valid` had never fallen, `above` had never passed 20 mV and clk had never risen: one step crossed the trip, the chip's wake and the footer turning on, and the flop landed in the wrong state. With a time point every 0.25 ns from 17.860 to 17.900 us, the same deck tripped as designed: `above` rose at 17.881 us, `valid` fell at 17.882 us, the chip's clock rose and the footer turned on at 17.8827 us. The retention deck of this tree still bounds its step at 10 ns alone. Time points every 0.25 ns from 2 to 12 ns after each falling edge of `eval_clk` while asleep are on the drowsy retention branch (425f16b), where the fs retention bench tripped at 16.5 us in both patterns with `valid` falling; they come with that work once its CI passes. The bit count of the runs here holds, since VGND was at 831 mV when the footer turned on, but their `valid_fell` at fs does not.
 - **Footer fault voided the wake run instead of failing it.** Once the wake deck ran through `benches/deck.py` (d52bdea), the missing VGND fall under the planted footer fault made ngspice report a failed measure, the bench exited with an error, and sign-off counted the fault as not caught (the CI run of d52bdea). The row starts from VGND at 0.55 VDD, so the deck now holds VGND there through a 1-ohm switch until `foot_src` is halfway up, just before `footer_on` rises, and where VGND is still above 50 mV when the run ends it prints the run's length after the edge, 27.8 ns, a figure that misses the row. Under the fault at ss the row now reads 27.83 ns, missed; on the clean circuit it reads 1.35951 ns against 1.35918 ns before the switch (`signoff sim signoff/bomret.toml wake --corner ss` on both).
 - **The model bench never saw the footer turn off.** On ac52a63, whose reference first gated the awake bank by `footer_on` falling, the model's VGND read 21.02, 51.33 and 182.33 mV against 16.16, 47.04 and 180.96 mV from the transistors at 2, 5 and 20 us (tt, 70 C), 30.08% at 2 us against at most 10%. As the eight 3.5/0.15 footer switches turn off, their channel and overlap charge pulls VGND 5.25 mV below ground within half a nanosecond, where the reservoir is still below threshold and VGND's capacitance small, and VGND climbs back through 0 V only after about 0.5 us. The reference had started with `footer_on` low and VGND set to 0 V, so the row read 0.77% and neither side saw the step. The model now takes the step at each corner from a short transient of the operating-point deck and adds it as `footer_on` leaves 1: 15.92, 46.46 and 178.56 mV, 1.49% (model bench on 392c4f5).
+- **CI over its time on a slower machine.** The project's CI of 79d5a4c did not finish inside its 7200 s, and the clean-clone run of 6cf1825 here took 8198 s, on a machine that took about twice the CPU time of d52bdea's for the same decks. Three things besides the machine made the run long. The margin bench ran the trim bench's search and ramps of the same five dies at every corner again, every whole-circuit bench ran the nominal die's search again, and the power, eval_clk_stopped and sense_ramp benches started their whole-circuit runs about 80 minutes in, since sign-off starts benches in the order of the rows and theirs follow the specification's. Runs of the very same deck are now shared between benches, the retention bench starts the others' whole-circuit runs at its corner, and the two configurations run side by side (section CI budget). The clean-clone run of a1727ae passed in 5743 s.
 
 ## Trip delay on the extracted detector
 
@@ -209,4 +210,31 @@ The project's CI ran d52bdea on a clean clone in 3508 s (58.5 minutes) with 381 
 
 The clean-clone run of 6cf1825 took 8198 s with 851 minutes of user and 7.8 of system CPU time, and the sampler read 17.1 GB in use at the peak. Every bench that it shares with d52bdea ran the same decks, and took 2.1 to 2.8 times the CPU (retention 269 against 132 minutes, trim 218 against 77, margin 165 against 79, sense_ramp 111 against 41), so the machine was about 2.3 times slower per CPU second that day. The ss run of the retention bench passed its 60-minute time-out and the ss run of sense_ramp its 45 minutes, which left function_corners, the sense_ramp rows and first_access without a value at ss, and the verdict was SIGNOFF FAIL. Run alone afterwards on the same tree, the ss retention bench read 0 bit errors with `valid` held in both patterns (1743 and 1765 CPU seconds) and the ss sense_ramp bench met its three rows and first_access (1492 CPU seconds). The project's CI run of fd9aace, with the same benches, passed in 3772 s.
 
-CI misses its 30-minute aim by about half. Its whole-circuit simulations need about 208 CPU minutes (retention 132, sense_ramp 41, eval_clk_stopped 19, power 12, read_timing 4), which five slots cannot get through in under about 42 minutes, and the whole run needs about 378 CPU minutes, 47 minutes on eight cores at full use. Three quarters of a whole-circuit run are its 128 accesses at 50 MHz, which the locked function rows ask for at every corner, so 30 minutes would need whole-circuit rows at fewer corners than the specification locks.
+### Shared and early runs
+
+A model of sign-off's scheduling (eight bench runs at once in the order of the rows, eight CPU and five whole-circuit slots), fed with the CPU seconds of every simulation of the clean-clone run of 6cf1825, put the macro's sign-off at 126 minutes, against the 131 that it took. It showed where the time went beyond the slower machine:
+
+- The margin bench ran the same search and trimmed ramps as the trim bench for samples 1 to 5 of every corner, with identical records (73 CPU minutes).
+- Each of the 16 whole-circuit bench runs ran the nominal die's search, which has 6 distinct decks.
+- The power, eval_clk_stopped and sense_ramp benches started about 80 minutes in, behind the 75 trim and margin runs, and their 15- to 25-minute simulations ended the run.
+- The retention bench's 60 minutes counted its waits for a whole-circuit slot, and the ss run was cut off.
+- The detector's configuration ran after the macro's, for 5.6 minutes.
+
+A shared run (`python/bomret/run.py`) is kept under `build/shared/` by a digest of the deck with the project's includes expanded, only the subcircuits that it reaches, the kit's files by their digest, the start-up file and the ngspice program. A bench that asks for a run in progress waits on its lock, which is taken before any slot. The trim bench now runs the ramps of the trimmed code and of code 16 as separate decks, so the margin bench's ramps are the trim bench's. The power, stopped-clock and ramp decks are built in one place (`python/bomret/early.py`), and the retention bench starts those due at its corner beside its own two, so that every whole-circuit simulation queues from the start. Time-outs count waits for slots, so the retention bench has 115 minutes and the other whole-circuit benches 90. The model put the sign-off at about 95 minutes on the machine of 6cf1825.
+
+Before the run, `signoff sim` at tt on this tree gave the same figures as the run of 6cf1825 for the trim bench (10 samples), the margin bench (5 samples, whose searches and ramps were all read from the trim bench's runs), and the retention, power and sense_ramp benches, the last two read from the retention bench's runs. The clean-clone run of a1727ae then passed in 5743 s (95.7 minutes), with 738 minutes of user and 7.1 of system CPU time and 17.4 GB in use at the peak. Every row read the same value as in the run of 6cf1825, where that run gave one. Its sampler books a shared run by its deck:
+
+| Runs | Simulations | CPU minutes | Minutes a simulation |
+|---|---|---|---|
+| retention, own patterns | 10 | 247 | 23.2 to 27.0 |
+| sense ramp, started by the retention bench | 5 | 89 | 16.2 to 19.9 |
+| trim search and ramps, shared with the margin bench | 250 | 207 | 0.3 to 1.9 |
+| margin holds | 25 runs | 87 | 1.4 to 10.4 a run |
+| power and stopped clock, started by the retention bench | 4 | 67 | 14.0 to 18.9 |
+| nominal die's search | 6 | 8 | 1.3 to 1.6 |
+| the others | | 40 | |
+| total | | 745 | |
+
+The run ended with the tt retention bench at 95 minutes. Its own simulations had found no whole-circuit slot until 46 minutes in, since a slot goes to whichever simulation asks first after it comes free, and its simulations were among the last to get one. The other runs had ended by 94 minutes, so the run's end was set by its CPU time over eight cores (93 minutes) as well.
+
+CI misses its 30-minute aim by about a factor of three on this machine. Its whole-circuit simulations need about 410 CPU minutes, which five slots cannot get through in under about 82 minutes, and three quarters of a whole-circuit run are its accesses at 50 MHz, which the locked function rows ask for at every corner. Thirty minutes would need whole-circuit rows at fewer corners than the specification locks.
