@@ -214,3 +214,10 @@ def test_a_bench_that_asks_while_the_run_goes_on_waits_for_it(tmp_path, monkeypa
     assert logs[0] == logs[1]
     peaks = [(tmp_path / bench / "costs.txt").read_text().split()[3] for bench in ("trim", "margin")]
     assert sorted(peak == "peak_mb=0" for peak in peaks) == [False, True]
+
+
+@pytest.mark.parametrize("line", [".include a.spice b.spice", ".lib models.lib", "source state.ctl"])
+def test_a_file_read_in_a_form_not_understood_fails(tmp_path, line):
+    from bomret.run import canonical
+    with pytest.raises(BenchError):
+        canonical(f"title\n{line}\n", tmp_path / "kit")

@@ -93,12 +93,18 @@ def _logical_lines(text):
 
 
 def _included(line):
-    """The path of an .include or .lib line (and the .lib section), else None."""
+    """The path of an .include or .lib line (and the .lib section), else None.
+
+    A line that reads a file in any other form raises, since the file would be left out of the key.
+    """
     words = line.split()
-    if words[0].lower() in (".include", ".inc") and len(words) == 2:
+    keyword = words[0].lower()
+    if keyword in (".include", ".inc") and len(words) == 2:
         return words[1].strip("'\""), None
-    if words[0].lower() == ".lib" and len(words) == 3:
+    if keyword == ".lib" and len(words) == 3:
         return words[1].strip("'\""), words[2]
+    if keyword in (".include", ".inc", ".lib", "source"):
+        raise BenchError(f"a shared deck reads a file in a form that is not understood: {line}")
     return None
 
 
